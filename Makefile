@@ -167,7 +167,8 @@ gmid:
 	$(PYTHON) scripts/gmid.py --corner ss_n40c_1v62
 	$(PYTHON) scripts/gmid.py --corner ff_85c_1v98
 
-detect: rtl
+# The function bench simulates the extracted core, so the layout is built too.
+detect: rtl layout
 	signoff sim signoff/pawl.toml function --corner tt_27c_1v80
 
 $(RTL_OUT) $(MODEL_OUT):
