@@ -79,10 +79,11 @@ echo "start_s = 1.6e-6"          >> schedule.txt
 * ------------------------------------------------------------------------------
 
 * .noise at the last rectifier over the 10 MHz gain, with the sparse solver
-* because KLU gives wrong .noise results. Some mismatch samples need more DC
-* steps, and options do not outlive a reset. Each .noise run checks that the
-* bias cell runs, since a DC solution with it off reads as a huge noise.
-option sparse itl1=500 gminsteps=20 srcsteps=20
+* because KLU gives wrong .noise results. The operating point comes from
+* adaptive source stepping, as in the noise bench, and options do not outlive
+* a reset. Each .noise run checks that the bias cell runs, since a DC solution
+* with it off reads as a huge noise.
+option sparse gminsteps=0 srcsteps=1 itl2=500
 op
 if v(xdut.xbias.vng) < 0.3
   echo "error: the bias cell is off at the .noise operating point"
@@ -97,7 +98,7 @@ echo "noise_range0_v = $&floor"  >> schedule.txt
 
 alterparam rangesel = 1
 reset
-option sparse itl1=500 gminsteps=20 srcsteps=20
+option sparse gminsteps=0 srcsteps=1 itl2=500
 op
 if v(xdut.xbias.vng) < 0.3
   echo "error: the bias cell is off at the .noise operating point"

@@ -8,7 +8,11 @@ PAWL equivalent input noise and gain of both ranges
 .param rangesel = 0
 
 * KLU gives wrong .noise results, so this deck uses the sparse solver.
-.options sparse itl1=500 gminsteps=20 srcsteps=20
+* Newton from the zero start fails here, and gmin stepping stalls where the
+* constant-gm cell turns on, so the operating point comes from adaptive source
+* stepping. A step count above 1 selects the fixed-step method, which fails at
+* ss, and some mismatch samples need several hundred iterations a step there.
+.options sparse gminsteps=0 srcsteps=1 itl2=500
 
 * ------------------------------------------------------------------------------
 * supply, reference and controls

@@ -305,9 +305,9 @@ proc amplifier {X} {
     set xa [expr {$X + 75.0}]
 
     # input pair, units A B B A A B B A A B with dummies at both ends
-    set l 0.5
-    set w 1.8
-    set y0 -1.34
+    set l 0.6
+    set w 2.6
+    set y0 [expr {-$w / 2.0 - 0.44}]
     place sky130_fd_pr__nfet_01v8 $xa $y0 w $w l $l nf 22 guard 0
     jog $xa $y0 $l $w 0 0 bottom
     jog $xa $y0 $l $w 21 22 bottom
@@ -322,27 +322,52 @@ proc amplifier {X} {
     track 0.55    [sd_x $xa $l 2] [sd_x $xa $l 18]
     track 0.0     [sd_x $xa $l 4] [sd_x $xa $l 20]
     track $gate_p [gate_x $xa $l 1] [gate_x $xa $l 18]
-    track $gate_n [gate_x $xa $l 3] [gate_x $xa $l 20]
+    track $gate_n [gate_x $xa $l 3] [expr {$xa + 20.7}]
 
     # tail, its first finger the bias diode
-    set y0 -4.82
+    set y0 -5.22
+    set tail_a -3.15
+    set tail_b -3.9
     place sky130_fd_pr__nfet_01v8 $xa $y0 w 2 l 1 nf 21 guard 0
     jog $xa $y0 1 2 0 0 bottom
     set gate [pad_y $y0 2 bottom]
-    for {set i 1} {$i <= 21} {incr i} { via1 [sd_x $xa 1 $i] [expr {$i % 2 ? -3.5 : -2.75}] }
+    for {set i 1} {$i <= 21} {incr i} { via1 [sd_x $xa 1 $i] [expr {$i % 2 ? $tail_b : $tail_a}] }
     for {set j 0} {$j <= 20} {incr j} { via1 [gate_x $xa 1 $j] $gate }
-    track -2.75 [sd_x $xa 1 2] [sd_x $xa 1 20]
-    track -3.5  [sd_x $xa 1 1] [sd_x $xa 1 21]
-    track $gate [gate_x $xa 1 0] [gate_x $xa 1 20]
+    track $tail_a [sd_x $xa 1 2] [sd_x $xa 1 20]
+    track $tail_b [sd_x $xa 1 1] [sd_x $xa 1 21]
+    track $gate   [gate_x $xa 1 0] [gate_x $xa 1 20]
+
+    # neutralization devices above the pair, drain and source strips joined
+    # The pads of a 0.26 um gate are below the met1 minimum area, so both ends
+    # of every finger carry a via.
+    set yn 2.3
+    set ln 0.26
+    set wn 3.0
+    set gate_row [pad_y $yn $wn bottom]
+    set gate_far [pad_y $yn $wn top]
+    set strip_row [expr {$yn + 0.44 + $wn / 2.0}]
+    foreach xn [list [expr {$xa + 13.8}] [expr {$xa + 19.6}]] {
+        place sky130_fd_pr__nfet_01v8 $xn $yn w $wn l $ln nf 8 guard 0
+        for {set i 0} {$i <= 8} {incr i} { via1 [sd_x $xn $ln $i] $strip_row }
+        for {set j 0} {$j < 8} {incr j}  {
+            via1 [gate_x $xn $ln $j] $gate_row
+            via1 [gate_x $xn $ln $j] $gate_far
+        }
+        track $strip_row [sd_x $xn $ln 0] [sd_x $xn $ln 8]
+        track $gate_row  [gate_x $xn $ln 0] [gate_x $xn $ln 7]
+        track $gate_far  [gate_x $xn $ln 0] [gate_x $xn $ln 7]
+    }
 
     # loads in the order p n n p, joined at the far end
     set xl [expr {$xa + 5.0}]
     set yl 2.3
-    place sky130_fd_pr__res_high_po_1p41 $xl $yl l 11.68 nx 4 guard 0
-    rect m1 [expr {$xl + 1.94}] 17.55 [expr {$xl + 5.14}] 18.05
-    via1 [expr {$xl + 0.705}] 16.6
-    via1 [expr {$xl + 6.375}] 16.6
-    track 16.6 [expr {$xl + 0.705}] [expr {$xl + 6.375}]
+    set length 10.6
+    set far [expr {$yl + $length + 2.62}]
+    place sky130_fd_pr__res_high_po_1p41 $xl $yl l $length nx 4 guard 0
+    rect m1 [expr {$xl + 1.94}] [expr {$far + 0.95}] [expr {$xl + 5.14}] [expr {$far + 1.45}]
+    via1 [expr {$xl + 0.705}] $far
+    via1 [expr {$xl + 6.375}] $far
+    track $far [expr {$xl + 0.705}] [expr {$xl + 6.375}]
     rect m1 [expr {$xl + 0.05}] 2.33 [expr {$xl + 3.25}] 2.8
     foreach dx {0.705 4.485 6.375} {
         via1 [expr {$xl + $dx}] 3.8
@@ -355,12 +380,16 @@ proc amplifier {X} {
     # risers
     riser [expr {$xa + 2.2}]    $gate_p $stage_y [list $gate_p] [list $stage_y]
     riser [expr {$xa + 3.4}]    $gate_n [expr {-$stage_y}] [list $gate_n] [list [expr {-$stage_y}]]
-    riser [expr {$xa + 7.5}]    -2.75 -0.55 {-2.75 -0.55}
+    riser [expr {$xa + 7.5}]    $tail_a -0.55 [list $tail_a -0.55]
     riser [expr {$xa + 5.705}]  3.8 $vdd_y {3.8} [list $vdd_y]
     riser [expr {$xa + 9.485}]  [expr {-$amp_y}] 3.8 {0.55 3.8} [list [expr {-$amp_y}]]
     riser [expr {$xa + 11.375}] 0.0 $amp_y {0.0 3.8} [list $amp_y]
+    riser [expr {$xa + 15.0}]   $gate_p $gate_row [list $gate_p $gate_row]
+    riser [expr {$xa + 16.5}]   $strip_row $amp_y [list $strip_row] [list $amp_y]
+    riser [expr {$xa + 20.5}]   $gate_n $gate_row [list $gate_n $gate_row]
+    riser [expr {$xa + 22.5}]   [expr {-$amp_y}] $strip_row [list $strip_row] [list [expr {-$amp_y}]]
     riser $bias                 $bottom_edge $gate [list -34.86 $gate]
-    riser [expr {$xa + 24.0}]   [expr {-$ring_y}] -3.5 [list -3.5 -7.0 [expr {-$ring_y}]]
+    riser [expr {$xa + 24.0}]   [expr {-$ring_y}] $tail_b [list $tail_b -7.0 [expr {-$ring_y}]]
     foreach y [list -7.0 [expr {-$ring_y}]] { via1 [expr {$xa + 24.0}] $y }
     return [list $bias [expr {$xa + 11.375}] [expr {$xa + 9.485}]]
 }
