@@ -186,33 +186,37 @@ clean:
 # options and .spiceinit of CI, and it lives outside signoff/, so CI never runs
 # it. Each range runs its noisy and its noiseless sweep in one lane, and the two
 # lanes run at once with one ngspice thread each.
-NOISE_OUT    := $(BUILD)/noise_transient
-NOISE_CORNER := tt_27c_1v80
-NOISE_SIM    := signoff sim benches/noise_transient.toml --corner $(NOISE_CORNER) -j 1
-NOISE_TIME   := /usr/bin/time -f 'user_s = %U\nsystem_s = %S\nwall_s = %e'
+NOISE_OUT     := $(BUILD)/noise_transient
+NOISE_CORNERS := tt_27c_1v80 ff_85c_1v62
+NOISE_SIM     := signoff sim benches/noise_transient.toml -j 1
+NOISE_TIME    := /usr/bin/time -f 'user_s = %U\nsystem_s = %S\nwall_s = %e'
 
 .PHONY: noise-transient
 
-noise-transient:
-	rm -rf $(NOISE_OUT) && mkdir -p $(NOISE_OUT)
-	set -o pipefail; $(NOISE_TIME) -o $(NOISE_OUT)/transfer.time \
-		$(NOISE_SIM) noise_transfer --out $(NOISE_OUT)/transfer 2>&1 | tee $(NOISE_OUT)/transfer.log
-	$(PYTHON) measure/noise_transient.py setup $(NOISE_OUT) benches/conformance.sp --corner $(NOISE_CORNER)
+# The corners run one after the other, each with its two lanes at once.
+noise-transient: $(addprefix noise-transient-,$(NOISE_CORNERS))
+
+noise-transient-%:
+	rm -rf $(NOISE_OUT)/$* && mkdir -p $(NOISE_OUT)/$*
+	set -o pipefail; $(NOISE_TIME) -o $(NOISE_OUT)/$*/transfer.time \
+		$(NOISE_SIM) noise_transfer --corner $* --out $(NOISE_OUT)/$*/transfer 2>&1 | \
+		tee $(NOISE_OUT)/$*/transfer.log
+	$(PYTHON) measure/noise_transient.py setup $(NOISE_OUT)/$* benches/conformance.sp --corner $*
 	@pids=""; \
 	for index in 0 1; do \
 		( for kind in noisy quiet; do \
 			flag=$$([ $$kind = noisy ] && echo 1 || echo 0); \
-			echo "noise_transient range $$index $$kind"; \
-			$(NOISE_TIME) -o $(NOISE_OUT)/$$kind$$index.time \
-				$(NOISE_SIM) noise_transient --at rangesel=$$index --at noisy=$$flag \
-				--out $(NOISE_OUT)/$$kind$$index > $(NOISE_OUT)/$$kind$$index.log 2>&1 || \
-				{ cat $(NOISE_OUT)/$$kind$$index.log >&2; exit 1; }; \
+			echo "noise_transient $* range $$index $$kind"; \
+			$(NOISE_TIME) -o $(NOISE_OUT)/$*/$$kind$$index.time \
+				$(NOISE_SIM) noise_transient --corner $* --at rangesel=$$index --at noisy=$$flag \
+				--out $(NOISE_OUT)/$*/$$kind$$index > $(NOISE_OUT)/$*/$$kind$$index.log 2>&1 || \
+				{ cat $(NOISE_OUT)/$*/$$kind$$index.log >&2; exit 1; }; \
 		  done ) & pids="$$pids $$!"; \
 	done; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	exit $$status
-	$(PYTHON) measure/noise_transient.py report $(NOISE_OUT) --corner $(NOISE_CORNER)
+	$(PYTHON) measure/noise_transient.py report $(NOISE_OUT)/$* --corner $*
 
 # ------------------------------------------------------------------------------
 # drawn core

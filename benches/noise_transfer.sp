@@ -8,7 +8,7 @@ PAWL output noise and transfer to the last rectifier, both ranges
 .param rangesel = 0
 
 * KLU gives wrong .noise results, so this deck uses the sparse solver.
-.options sparse itl1=500 gminsteps=20 srcsteps=20
+.options sparse gminsteps=0 srcsteps=1 itl2=500
 
 * ------------------------------------------------------------------------------
 * supply, reference and controls

@@ -395,6 +395,32 @@ proc amplifier {X} {
 }
 
 # ------------------------------------------------------------------------------
+# band edge across the amplifier output
+# ------------------------------------------------------------------------------
+
+# Each half holds one capacitor whose top plate meets the output band of its
+# own half and whose bottom plate crosses the axis on a riser to the other.
+# Both keep one orientation, as the coupling pair does, and stand clear of
+# the loads so that neither plate couples into a resistor.
+proc band_edge {X} {
+    global amp_y
+    set xa [expr {$X + 75.0}]
+    set xc [expr {$xa + 10.0}]
+    set gap 17.6
+    set size 7.9
+
+    foreach s {1 -1} cross {17.5 18.5} {
+        place sky130_fd_pr__cap_mim_m3_1 $xc [expr {$s > 0 ? $gap : -$gap - $size}] w 7.5 l 7.5
+
+        # top plate to the own band
+        rect m4 [expr {$xa + 13.0}] [expr {$s * $amp_y}] [expr {$xa + 15.0}] [expr {$s * ($gap + 0.6)}]
+
+        # bottom plate to the other band
+        riser [expr {$xa + $cross}] [expr {-$s * $amp_y}] [expr {$s * ($gap + 0.2)}] {} [list [expr {-$s * $amp_y}]]
+    }
+}
+
+# ------------------------------------------------------------------------------
 # substrate ring of one tile, the generators' own guard-ring routine
 # ------------------------------------------------------------------------------
 
@@ -457,6 +483,7 @@ for {set stage 0} {$stage < 5} {incr stage} {
     # amplifier output bands to the next tile's bottom plates
     if {!$last} {
         lassign [amplifier $X] ibias out_p out_n
+        band_edge $X
         set amp [expr {$stage + 1}]
         tag ibias_la$amp metal3 $ibias [expr {$bottom_edge + 0.3}]
         set next [expr {$X + $tile_width + 2.5}]

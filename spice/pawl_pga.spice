@@ -41,37 +41,34 @@ cw_source_n source_n vss 6f
 * degeneration and range switch
 * ------------------------------------------------------------------------------
 
-* outer arms, gm x R_DEG about 4 in range 1 at twice the width
-xdeg_p source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=0.75
-xdeg_n source_n middle_n vss sky130_fd_pr__res_high_po w=2 l=0.75
+* Each outer arm is five load units in parallel, so that the body and not
+* the heads sets the range 1 degeneration and it tracks the loads.
+xdeg_p1 source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_p2 source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_p3 source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_p4 source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_p5 source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_n1 source_n middle_n vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_n2 source_n middle_n vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_n3 source_n middle_n vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_n4 source_n middle_n vss sky130_fd_pr__res_high_po w=2 l=6.1
+xdeg_n5 source_n middle_n vss sky130_fd_pr__res_high_po w=2 l=6.1
 cw_middle_p middle_p vss 3f
 cw_middle_n middle_n vss 3f
 
 * Centre arm sized against the tail output resistance and body effect, which
 * take about 4 dB off the range 0 degeneration.
-xdeg_c middle_p middle_n vss sky130_fd_pr__res_high_po w=1 l=33
+xdeg_c middle_p middle_n vss sky130_fd_pr__res_high_po w=1 l=26
 
 * range 1 shunt, about 20 ohm, its share of the 20 dB step is under 0.2 dB
-xrange middle_p range_q middle_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=4.35 as=4.35 pd=31.7 ps=31.7
+xrange middle_p range_q middle_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=8.7 as=8.7 pd=63.4 ps=63.4
 
 * ------------------------------------------------------------------------------
 * loads
 * ------------------------------------------------------------------------------
 
 * +6 dB in range 1, twice the width for twice the current
-xload_p vdd outp vss sky130_fd_pr__res_high_po w=2 l=6.6
-xload_n vdd outn vss sky130_fd_pr__res_high_po w=2 l=6.6
-
-* ------------------------------------------------------------------------------
-* noise bandwidth
-* ------------------------------------------------------------------------------
-
-* Two 1 pF MIM caps across the output, one bottom plate on each side, bring
-* the noise bandwidth of the whole cascade down to about 60 MHz. The kit's
-* MIM model has no bottom-plate parasitic, so 10 fF is added on each side.
-xbw_p outp outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xbw_n outn outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-cpar_bw_p outp vss 10f
-cpar_bw_n outn vss 10f
+xload_p vdd outp vss sky130_fd_pr__res_high_po w=2 l=5.1
+xload_n vdd outn vss sky130_fd_pr__res_high_po w=2 l=5.1
 
 .ends pawl_pga
