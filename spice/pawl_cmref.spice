@@ -28,8 +28,8 @@ xrep_pair  rep_gs rep_gs vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as
 * I_REF from pawl_bias feeds the PGA replica, so the margin is VREF times the
 * ratio of this resistor to R_BIAS and holds at every corner. The PGA sources
 * sit about 0.1 V under it from body effect, and the range 0 top needs them
-* near 0.6 V for the tails. About 74 kohm, 0.74 V at 10 uA.
-xrep_rpga  iref rep_gs_pga vss sky130_fd_pr__res_high_po w=0.35 l=77.5
+* near 0.6 V for the tails. About 75 kohm, 0.75 V at 10 uA.
+xrep_rpga  iref rep_gs_pga vss sky130_fd_pr__res_high_po w=0.35 l=73.5
 * PGA pair-device unit, lvt as in the PGA, so vb_pga fits under 1.62 V at ss
 xrep_plvt  rep_gs_pga rep_gs_pga vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
