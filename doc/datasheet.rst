@@ -17,13 +17,17 @@ Two currents bias the circuit. I_GM comes from a constant-gm cell on res_high_po
 amplifier tails, so that the stage gain is a resistor ratio at every corner. I_REF is VREF divided by a
 res_high_po resistor and sets the rectifier tails, so the slope is VREF times a resistor ratio. A wake-up
 sequencer holds every coupling node at its bias while the bias settles, releases the nodes, and asserts
-VALID 16 clock cycles later.
+VALID 18 clock cycles later.
 
 The PGA is an lvt NMOS pair with a tail on each side and R_DEG between the sources, and RANGE_Q shunts
 part of R_DEG. Its input bias is a replica VGS plus a margin of VREF times a resistor ratio, so the top of
 range 0 keeps its headroom at every corner. Two 1 pF MIM capacitors across the PGA output limit the noise
-bandwidth. The limiting cascade with its rectifiers and couplings, pawl_core, is drawn with the kit's
-device generators, and every whole-circuit figure below is simulated on its extraction.
+bandwidth. The input coupling, pawl_couple_in, has its high-pass corner near 20 kHz, a decade under the
+couplings of the cascade, so the noise of its bias resistors lies mostly below the band. Its hold switches
+keep the PGA input quiet during the hold, and for a few hundred nanoseconds after the release a 100 kohm
+path keeps each plate on its bias, so the input phase at the release leaves no lasting offset. The
+limiting cascade with its rectifiers and couplings, pawl_core, is drawn with the kit's device generators,
+and every whole-circuit figure below is simulated on its extraction.
 
 The block diagram below shows the signal path and the blocks that serve it.
 
@@ -31,7 +35,7 @@ The block diagram below shows the signal path and the blocks that serve it.
 
             VREF                                  vb_pga, vb_la          HOLD
              |                                          |                  |
-     [pawl_bias: V-to-I loop, constant-gm]        [pawl_cmref]     [pawl_couple x 6]
+     [pawl_bias: V-to-I loop, constant-gm]        [pawl_cmref]     [pawl_couple_in, pawl_couple x 5]
              |
      INP/INN --[Cin]--[PGA]--[C0]--+--[LA1]--[C1]--+--[LA2]--[C2]--+--[LA3]--[C3]--+--[LA4]--[C4]--+
      200 ohm          RANGE_Q      |               |               |               |               |
@@ -81,7 +85,7 @@ The macro has the pins listed in the following table.
      - 32 MHz, free running, gated inside by EN
    * - COUNT[3:0]
      - input
-     - hold length, 24 + COUNT clock cycles after the enable synchroniser
+     - hold length, 22 + COUNT clock cycles after the enable synchroniser
    * - VALID
      - output
      - the output is within 1 dB of its final value
@@ -128,8 +132,8 @@ The timing rules of the pins are given in the following table.
 -----------
 
 EN powers the analog blocks at once. Inside the sequencer, CLK passes a kit AND cell with EN, and EN rising
-is synchronised in two flip-flops. HOLD is released 24 + COUNT cycles after the synchroniser and VALID rises
-16 cycles after the release. When EN rises while CLK is high, the AND cell passes a shortened first pulse
+is synchronised in two flip-flops. HOLD is released 22 + COUNT cycles after the synchroniser and VALID rises
+18 cycles after the release. When EN rises while CLK is high, the AND cell passes a shortened first pulse
 that the synchroniser counts, so the release comes one cycle earlier. The resulting times are given in the
 following table, from the sequencer bench and the wakeup bench at tt_27c_1v80.
 
@@ -140,8 +144,8 @@ following table, from the sequencer bench and the wakeup bench at tt_27c_1v80.
      - COUNT = 0
      - COUNT = 15
    * - HOLD released
-     - 26 to 27 cycles, 0.81 to 0.84 µs
-     - 41 to 42 cycles, 1.28 to 1.31 µs
+     - 24 to 25 cycles, 0.75 to 0.78 µs
+     - 39 to 40 cycles, 1.22 to 1.25 µs
    * - VALID
      - 42 to 43 cycles, 1.31 to 1.34 µs
      - 57 to 58 cycles, 1.78 to 1.81 µs
@@ -151,7 +155,7 @@ following table, from the sequencer bench and the wakeup bench at tt_27c_1v80.
 
 RANGE passes two synchronising flip-flops. The synchronised bit drives RANGE_Q to the PGA, clears VALID and
 restarts the hold in the same cycle, so VALID falls on the third CLK edge after a RANGE edge (62.5 ns to
-94 ns). VALID rises again 24 + COUNT + 16 cycles later. The range_change bench measured VALID falling 68 ns
+94 ns). VALID rises again 22 + COUNT + 18 cycles later. The range_change bench measured VALID falling 68 ns
 after the RANGE edge, the output settled within 1 dB 1.15 µs after the edge and VALID back 1.32 µs after
 it, at tt_27c_1v80 and COUNT 0.
 

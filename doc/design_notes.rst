@@ -306,6 +306,138 @@ block benches buffer EN and HOLD through kit cells, and the cell list of the rec
 analog blocks, so signoff gave the decks no netlist of those cells. The records bench now lists the four
 kit cells, as the model bench does.
 
+1.25 Operating point of the noise runs at ss
+--------------------------------------------
+
+At ss the noise bench and the .noise runs of the conformance deck reached their operating point only
+through ngspice's transient fallback. Newton iteration from the zero start fails at every corner. The V-to-I
+loop of pawl_bias rings between its pass device fully on and fully off, and the resistor-loaded pairs of the
+PGA and the limiting stages ring between a cut-off pair and a tail in triode. The decks asked for 20 gmin
+steps and 20 source steps, and any count above 1 makes ngspice use its fixed-step methods in place of the
+adaptive ones. Fixed gmin stepping failed at all four corners, and fixed source stepping failed at ss near
+30 % of the supply, where the constant-gm cell and its start-up leave weak inversion. The circuit itself
+holds one state: Newton started from the zero-current state of the constant-gm cell still converged to the
+running cell.
+
+The noise, noise_transfer and conformance decks now take the operating point from adaptive source stepping
+alone, with up to 500 iterations a step (``gminsteps=0 srcsteps=1 itl2=500``). With 200 iterations, three
+of eight mismatch samples at ss still fell back to the transient. Every operating point of the noise bench
+now converges without the transient at the four corners on both ranges and in eight mismatch samples at
+each corner (``signoff sim signoff/pawl.toml noise --samples 8`` at each corner), and so do the .noise runs
+of the conformance deck.
+
+On the netlist signed before this change the fallback had found the same state as the DC solution, 755.7 µV
+and 79.0 µV at ss. With the input coupling of 1.28 (a time constant near 30 µs) it did not. The following
+table compares three operating points of the noise bench at ss_n40c_1v62 with that coupling and the PGA of
+1.26, before the band edge of 1.27. The lower two rows come from the ss deck run by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Operating point
+     - Range 0 (µV)
+     - Range 1 (µV)
+     - Range 0 gain at 10 MHz (dB)
+   * - Adaptive source stepping
+     - 708.9
+     - 72.06
+     - 46.72
+   * - End state of an 8 µs transient, loaded as .nodeset
+     - 708.9
+     - 72.07
+     - 46.71
+   * - Transient fallback from zero, 10 µs
+     - 697.0
+     - 71.31
+     - 46.84
+
+1.26 Range 0 noise and the fourth corner
+----------------------------------------
+
+With ff_85c_1v62 signed, the range 0 noise read 854 µV at tt and 934 µV at both ff corners, the range 1
+noise 107 µV at ff_85c_1v62, and range 0 kept 52 dB there (noise bench and conformance bench on the
+extracted core). At tt the PGA tails gave 41 % of the range 0 noise power, the LA1 pair 21 % as thermal and
+17 % as flicker noise, and the core's resistors about 8 %. The tails cannot be made quieter in place,
+because at the top of range 0 the sources swing by about 0.5 V a side and leave the tails 0.2 V at 1.62 V.
+Three attempts followed in the order of the plan, levers without power first. Each was judged by the noise
+bench at the four corners, ranges 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Attempt
+     - Range 0, tt / ff_85c_1v62 (µV)
+     - Range 1, tt / ff_85c_1v62 (µV)
+   * - Signed build
+     - 854 / 934
+     - 91.0 / 107.3
+   * - 1. PGA loads 19 % lower with the degeneration scaled, which lowers the input-referred tail noise
+       and gives the pair 0.06 V more room at 1.62 V
+     - 789 / 869
+     - 82.4 / 97.5
+   * - 2. LA pair of 1.73 times the gate area with neutralisation (1.29), alone against the signed build
+     - 817 / 899
+     - 87.5 / 103.5
+   * - 3. Band edge moved from the PGA output to the four LA outputs (1.27), with 1, 2 and the input
+       coupling of 1.28
+     - 605 / 657
+     - 59.5 / 69.0
+
+The third attempt meets both rows at every corner. A longer PGA pair (0.75 µm) tried between the first
+and the third lost 0.4 dB of range 1 gain and raised the noise, and was dropped. The PGA current stayed at
+1 mA, so the active power at tt is 4.0 mW, inside the 4.2 mW budget of the IF path.
+
+1.27 Band edge after LA1
+------------------------
+
+The two 1 pF capacitors across the PGA output filtered only the PGA's noise, while LA1's thermal noise
+reached the last rectifier through the 200 MHz stages behind it. The same pole after LA1 filters both. Runs
+of the noise bench on the schematic core compared the placements at tt, ss_n40c_1v62 and ff_85c_1v62. One
+pair of capacitors after LA1 alone had to be small (0.2 pF), because the LA load is five times the PGA load,
+and gave 718, 620 and 802 µV on range 0 with 1.2 to 1.9 dB between the 2 MHz and 20 MHz gains. Two
+capacitors of 9 x 9 µm after LA1 and LA2 gave 643, 563 and 713 µV. One pair of 7 x 7 µm after each of the
+four stages gave 632, 550 and 703 µV with 0.8 to 2.7 dB, the best of the three at equal loss, and keeps the
+four stage tiles identical. The core now has two 7.5 x 7.5 µm MIM capacitors across each LA output, drawn
+inside each tile. The PGA output capacitors were removed. The capacitors sit outside pawl_la, so the
+la_bandwidth row still judges the stage alone.
+
+1.28 Input coupling corner a decade lower
+-----------------------------------------
+
+The input coupling now has its own cell, pawl_couple_in, with 5.45 pF and 5.45 Mohm a side, so that the
+kT/C noise of its resistors leaves the band. It gave 21 % of the range 1 noise power before. With that time
+constant a hard release would leave the instantaneous input on the plates for the whole burst, so 100 kohm
+keeps each plate on vb for a while after HOLD falls, through switches whose gates follow HOLD through a
+500 kohm and MIM delay. The hold switches are larger than the core's, so that the PGA input stays quiet
+while the core is held.
+
+1.29 LA stage gain short at ff_85c_1v62
+---------------------------------------
+
+The la bench gave 14.49 dB at ff_85c_1v62 against the 14.5 dB row. The constant-gm bias gives the pair only
+11 % more gm at ff and 85 °C than at ss and -40 °C, while the res_high_po loads fall by 24 %, and at 1.62 V
+the pair runs with a higher gds. The pair's W/L was raised from 36 to 43 and its gate area by 1.73 against
+flicker noise (2.6 x 0.6 µm units), and the loads were shortened from 11.68 to 10.6 µm segments. The larger
+pair cut la_bandwidth at ss from 177 to 148 MHz through its Miller capacitance, so a neutralisation device
+a side (w 24, l 0.26, drain and source on the opposite output, gate on the input) cancels the gate-drain
+term. The stage gain now reads 14.67 to 15.89 dB and the bandwidth 168 to 227 MHz over the four corners. Its
+gate pads first broke the metal1 minimum area (64 KLayout and 192 Magic errors), and each finger now has a
+via1 at both pad rows joined by metal2.
+
+1.30 Range 1 gain and range shift at 1.62 V
+-------------------------------------------
+
+The PGA step read 19.18 dB at ff_85c_1v62 against the 19.3 dB row, because the range 1 gain falls at 1.62 V
+and 85 °C. The first attempt with lower loads gave 21.12 dB of range shift at tt, over the 21 dB limit, and
+the next, with four arm units, left the step at 18.92 dB at ff_85c_1v62. The range 1 shunt now has twice
+the width, which takes its on-resistance at 1.62 V out of most of the supply term, and each outer arm of
+R_DEG is five 2 x 6.1 µm units in parallel. The arms were 0.375 squares before, so their heads set most of
+the range 1 degeneration, and now the body sets 82 % of each unit. The step now reads 19.41 to 20.14 dB over
+the four corners and both temperature ends. A PGA bias margin 50 mV higher halved the gain expansion at tt
+but put bias_pga_margin at 0.773 V at ff_85c_1v98 against 0.75 V, so the margin rose by 10 mV only.
+
 2. Records
 ==========
 

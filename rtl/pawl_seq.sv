@@ -43,8 +43,8 @@ module pawl_seq (
 
     wire released      = enable_sync[1];
     wire range_changed = range_sync[1] != range_q;
-    wire hold_done     = cycles == 6'd23 + {2'b00, count_q};
-    wire valid_done    = cycles == 6'd15;
+    wire hold_done     = cycles == 6'd21 + {2'b00, count_q};
+    wire valid_done    = cycles == 6'd17;
 
     assign hold = ~opened;
 

@@ -74,13 +74,13 @@ module pawl_seq_tb;
                 model_range_q    = synchronized;
                 model_hold       = 1'b1;
                 model_valid      = 1'b0;
-                model_hold_left  = 24 + count;
+                model_hold_left  = 22 + count;
                 model_valid_left = 0;
             end else if (model_hold_left > 0) begin
                 model_hold_left--;
                 if (model_hold_left == 0) begin
                     model_hold       = 1'b0;
-                    model_valid_left = 16;
+                    model_valid_left = 18;
                 end
             end else if (model_valid_left > 0) begin
                 model_valid_left--;
@@ -232,7 +232,7 @@ module pawl_seq_tb;
         // count 0 from power-down
         power_cycle(4'd0);
         run(60);
-        expect_equal("count 0, hold release edge", hold_fall_edge, 27);
+        expect_equal("count 0, hold release edge", hold_fall_edge, 25);
         expect_equal("count 0, valid edge", valid_rise_edge, 43);
 
         // range change while valid
@@ -240,14 +240,14 @@ module pawl_seq_tb;
         run(70);
         expect_equal("range while valid, valid clear edge", valid_fall_edge - range_edge, 3);
         expect_equal("range while valid, repeated hold release edge",
-                     hold_fall_edge - valid_fall_edge, 24);
+                     hold_fall_edge - valid_fall_edge, 22);
         expect_equal("range while valid, valid after release",
-                     valid_rise_edge - hold_fall_edge, 16);
+                     valid_rise_edge - hold_fall_edge, 18);
 
         // count 15 from power-down
         power_cycle(4'd15);
         run(75);
-        expect_equal("count 15, hold release edge", hold_fall_edge, 42);
+        expect_equal("count 15, hold release edge", hold_fall_edge, 40);
         expect_equal("count 15, valid edge", valid_rise_edge, 58);
 
         // range change during hold
@@ -255,7 +255,7 @@ module pawl_seq_tb;
         run(12);
         range_toggle();
         run(80);
-        expect_equal("range in hold, hold release edge", hold_fall_edge, range_edge + 3 + 31);
+        expect_equal("range in hold, hold release edge", hold_fall_edge, range_edge + 3 + 29);
         expect_equal("range in hold, range_q", range_q, range);
 
         // enable dropping mid-hold
@@ -269,7 +269,7 @@ module pawl_seq_tb;
         low_phase();
         en = 1'b1;
         run(60);
-        expect_equal("enable again after a drop, hold release edge", hold_fall_edge, 30);
+        expect_equal("enable again after a drop, hold release edge", hold_fall_edge, 28);
 
         // enable rising while the clock is high
         low_phase();
@@ -280,7 +280,7 @@ module pawl_seq_tb;
         #5;
         en = 1'b1;
         run(60);
-        expect_equal("enable in the high phase, hold release edge", hold_fall_edge, 26);
+        expect_equal("enable in the high phase, hold release edge", hold_fall_edge, 24);
         expect_equal("enable in the high phase, valid edge", valid_rise_edge, 42);
 
         // random sequence

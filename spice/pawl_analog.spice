@@ -28,7 +28,7 @@ xcmref ibias_cm iref_cm vb_pga vb_la en_int enb_int vdd vss                     
 * signal path
 * ------------------------------------------------------------------------------
 
-xcin   inp inn pga_inp pga_inn vb_pga hold_int holdb_int vdd vss        pawl_couple
+xcin   inp inn pga_inp pga_inn vb_pga hold_int holdb_int vdd vss        pawl_couple_in
 xpga   pga_inp pga_inn pga_outp pga_outn range_int rangeb_int ibias_pga
 +      en_int enb_int vdd vss                                           pawl_pga
 xcore  pga_outp pga_outn isum vb_la hold_int holdb_int

@@ -14,7 +14,7 @@ SystemVerilog holds the coupling nodes while the bias settles, releases them, an
 ```
         VREF                                       vb_pga, vb_la          HOLD
          |                                               |                  |
- [pawl_bias: V-to-I loop, constant-gm cell]        [pawl_cmref]     [pawl_couple x 6]
+ [pawl_bias: V-to-I loop, constant-gm cell]        [pawl_cmref]     [pawl_couple_in, pawl_couple x 5]
          |
  INP/INN --[Cin]--[PGA]--[C0]--+--[LA1]--[C1]--+--[LA2]--[C2]--+--[LA3]--[C3]--+--[LA4]--[C4]--+
  200 ohm          RANGE_Q      |               |               |               |               |
