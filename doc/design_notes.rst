@@ -438,6 +438,47 @@ the range 1 degeneration, and now the body sets 82 % of each unit. The step now 
 the four corners and both temperature ends. A PGA bias margin 50 mV higher halved the gain expansion at tt
 but put bias_pga_margin at 0.773 V at ff_85c_1v98 against 0.75 V, so the margin rose by 10 mV only.
 
+1.31 VALID margin set by the release phase
+------------------------------------------
+
+The VALID margin was 0.086 µs at ss_n40c_1v62, COUNT 15, middle of range 0, while every other case had
+0.14 µs or more. The wakeup deck starts its input at a fixed phase, so each COUNT releases HOLD at one
+fixed signal phase, and at release every coupling capacitor keeps the instantaneous signal on its plates
+as an offset that decays with the coupling time constant. A sweep of the input phase in eight steps of
+12.5 ns at ss_n40c_1v62, COUNT 15, middle of range 0, with the PGA and band edge of 1.26 and 1.27 and the
+hard release, gave margins from 0.126 to 0.320 µs, so the bench's own phase had hidden a case under
+0.15 µs. The input coupling of 1.28 now keeps the PGA input on its bias through its large hold switches
+while the core is held, so the core couplings see no signal then, and after the release a 100 kohm path
+lets the Cin offset decay within a few hundred nanoseconds. The sequencer releases HOLD two cycles
+earlier (22 + COUNT cycles) and asserts VALID 18 cycles after the release, so VALID keeps its time of
+42 + COUNT cycles. The same phase sweep now gives 0.211 to 0.236 µs. The row valid_after_settling is raised
+from 0 to 0.15 µs.
+
+1.32 Top of range 0 bent by the input hold switches
+---------------------------------------------------
+
+With the first input coupling of 1.28, whose PMOS hold switches were lvt devices of 20 µm, range 0 at
+ff_85c_1v62 read 2.8 dB high at -2 dBV and kept 54 dB with the noise counted, against 56 dB with the old
+input coupling in the same tree (conformance bench on the schematic core). At the top of range 0 the
+plates swing about 0.55 V above vb_pga, past the supply at 1.62 V, and an lvt PMOS conducts at each peak,
+which pulls the PGA input down through the 5.45 Mohm. The PMOS halves are now regular-threshold devices.
+On the extracted core range 0 keeps 56 dB there, and the phase sweep of 1.31 still holds 0.21 µs.
+
+1.33 Model agreement after the PGA and band changes
+---------------------------------------------------
+
+The model bench on the build of 1.26 to 1.32 (sign-off run of ``signoff/pawl.toml``, core extracted) gave
+an agreement of 1.03 dB at tt, 1.28 dB at ss_n40c_1v62, 0.91 dB at ff_85c_1v98 and 1.90 dB at
+ff_85c_1v62, each at the top of range 0 (+2 dBV, and -2 dBV at ff_85c_1v62), and an intercept difference
+of 1.48 dB at ss. An earlier model run at tt on the same circuit before the core was redrawn with its band
+edge gave 0.73 dB. Two parts of the model no longer describe the circuit. Its PGA expansion was fitted to
+the PGA bench's gain change at 0 and +3 dBV with the old loads, and at ff_85c_1v62 the range 0 top now
+bends within 2 dB of the window's end. Its band is one high-pass and one low-pass pole, fitted to the gains
+at 2, 10 and 20 MHz, while the path now has four equal poles after the LA stages, and at ss the fit misses
+those gains by 0.24 dB. The model rows ``model_agreement`` and ``model_intercept_difference`` stand in the
+pending list with these figures. The mend is a band of four poles in the model and an expansion fitted
+at +3 and +6 dBV as well, and it has not been made yet.
+
 2. Records
 ==========
 

@@ -197,3 +197,116 @@ what the design now does and where it is shown.
      - The block benches take their bias from pawl_bias and pawl_cmref, which showed the PGA compressing
        at -5.7 dBV (design notes 1.6 and 1.15).
      - ``pga``, ``la`` and ``rect`` rows at every corner and at the crossings
+
+3. Findings after the specification stood
+=========================================
+
+The signed build was run again from a clean clone, at twelve corners and in 30 mismatch samples, and the
+plan's sections on the reading and the mixer were read by a reviewer who had no part in them. The findings
+are listed in the following table with what the design does about each. Findings marked as not built yet
+belong to the reading and mixer parts that follow, and stand as such until those parts land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - At ff, 85 °C, 1.62 V with low resistors range 0 kept 52 dB with the noise counted, and no locked
+       corner covered it.
+     - serious
+     - ff_85c_1v62 is a fourth sign-off corner of both configurations. Lower PGA loads, the band edge
+       after the LA stages and a regular-threshold PMOS in the input hold switches keep each range to
+       55 dB or more there (design notes 1.26, 1.27 and 1.28).
+     - ``log_conformance``, ``span_margin_range0`` and ``span_margin_range1`` rows at four corners, the
+       10-sample run at ff_85c_1v62 in the design notes
+   * - B2
+     - The mid-range reading moves by more than 1 dB with supply and process against the datasheet line.
+     - serious
+     - Not built yet. It belongs to the reading bench and its budget.
+     - none yet
+   * - B3
+     - The slope spreads with a sigma of 3.4 % in mismatch and the range shift sits near 20.5 dB.
+     - serious
+     - Not built yet. It belongs to the slope's mismatch budget.
+     - none yet
+   * - B4
+     - The noise and conformance benches reached their operating point at ss only through the
+       transient fallback.
+     - moderate
+     - The decks take the operating point from adaptive source stepping, which converges at every corner
+       and in mismatch. A long transient's end state gives the same .noise figure (design notes 1.25).
+     - ``noise`` and ``conformance`` run logs at four corners
+   * - B5
+     - The VALID margin was 0.086 µs at ss, COUNT 15, middle of range 0.
+     - moderate
+     - The margin depended on the signal phase at release. The input coupling now releases softly
+       through 100 kohm and the core couplings see no offset at release (design notes 1.31). The row is
+       raised to 0.15 µs.
+     - ``valid_after_settling`` row at four corners, phase sweep in design notes 1.31
+   * - B6
+     - The outer R_DEG arms were 0.375 squares, so their heads set the range 1 degeneration.
+     - moderate
+     - Each arm is five 2 x 6.1 µm units in parallel, whose bodies set 82 % of their value (design notes
+       1.30).
+     - ``pga_gain_range1``, ``pga_gain_ratio`` and ``pga_gain_ratio_temperature`` rows
+   * - B7
+     - ``make detect`` failed on a clean clone without the core's layout.
+     - serious
+     - The target builds the layout, and the CI script runs it first on the clean checkout.
+     - CI script
+   * - B8
+     - A summing resistor of another mix than R_BIAS puts a coefficient into the slope's ratio.
+     - serious
+     - Not built yet. It belongs to the temperature-compensated summing resistor.
+     - none yet
+   * - B9
+     - Most of the reading's supply and process moves have no named source.
+     - serious
+     - Not built yet. It belongs to the reading budget.
+     - none yet
+   * - B10
+     - The seeded transient gave range 0 a span 2 dB shorter than the power rule.
+     - serious
+     - The 55 dB target leaves that margin, and the seeded make target also runs ff_85c_1v62.
+     - ``make noise-transient`` record in the design notes
+   * - B11
+     - Supply and temperature moves need readings that differ in one condition only.
+     - serious
+     - Not built yet. It belongs to the reading bench.
+     - none yet
+   * - B12
+     - A band edge that holds 20 MHz within 1 dB at ss leaves range 0 over 700 µV within the power budget.
+     - serious
+     - The noise rows came first. The band edge sits after the four LA stages, which meets both noise rows
+       at 4.0 mW, and the 20 MHz stretch row is missed with its trade recorded (design notes 2.4).
+     - ``noise_range0``, ``noise_range1``, ``active_power`` and ``response_20mhz_vs_2mhz`` rows
+   * - M1
+     - LO edges of a tenth of a period would take the mixer mode past 5.2 mW.
+     - serious
+     - Not built yet. It belongs to the mixer.
+     - none yet
+   * - M2
+     - The image and the carrier leakage of a low-IF transmitter move the reading.
+     - serious
+     - Not built yet. It belongs to the mixer and the REHOLD pin.
+     - none yet
+   * - M3
+     - The top of range 0 cannot pass the quad at 1.62 V, ss and -40 °C.
+     - serious
+     - Not built yet. It belongs to the mixer.
+     - none yet
+   * - M4
+     - A held quad shows its open RF capacitors to .noise.
+     - moderate
+     - Not built yet. It belongs to the mixer's noise estimate.
+     - none yet
+   * - M5
+     - The mixer mode was never compared with the model away from tt.
+     - serious
+     - Not built yet. It belongs to the mixer-mode runs.
+     - none yet
