@@ -21,8 +21,9 @@ VALID 18 clock cycles later.
 
 The PGA is an lvt NMOS pair with a tail on each side and R_DEG between the sources, and RANGE_Q shunts
 part of R_DEG. Its input bias is a replica VGS plus a margin of VREF times a resistor ratio, so the top of
-range 0 keeps its headroom at every corner. Two 1 pF MIM capacitors across the PGA output limit the noise
-bandwidth. The input coupling, pawl_couple_in, has its high-pass corner near 20 kHz, a decade under the
+range 0 keeps its headroom at every corner. Two MIM capacitors of 7.5 x 7.5 µm across each LA output set
+the top edge of the band with four equal poles, so the noise of LA1 is filtered with that of the PGA. The
+input coupling, pawl_couple_in, has its high-pass corner near 20 kHz, a decade under the
 couplings of the cascade, so the noise of its bias resistors lies mostly below the band. Its hold switches
 keep the PGA input quiet during the hold, and for a few hundred nanoseconds after the release a 100 kohm
 path keeps each plate on its bias, so the input phase at the release leaves no lasting offset. The
@@ -172,8 +173,11 @@ may keep running, because no flip-flop sees it.
 4.1 Figures at the sign-off corners
 -----------------------------------
 
-The figures below come from one run of ``signoff run signoff/pawl.toml``, the run that CI makes, unless
-the Run column names another. Whole-circuit figures are simulated with the drawn core extracted with
+The tables of this section were written for the three-corner build before the lower PGA loads, the band
+edge after the LA stages and the new input coupling. The figures of the present build at the four corners,
+ff_85c_1v62 included, are those of the README's results table and of the design notes, section 2.3, from
+the CI run of that build. The figures below come from one run of ``signoff run signoff/pawl.toml``, the run
+that CI made then, unless the Run column names another. Whole-circuit figures are simulated with the drawn core extracted with
 capacitance and the other blocks from their schematics, with junction areas and estimated wire loads
 (view "extracted"). Block figures come from block benches on the schematic (view "schematic"). The model
 rows hold the Verilog-A model against the extracted transistor sweep (view "model"), and the sequencer

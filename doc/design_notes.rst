@@ -507,33 +507,50 @@ from the bench, so the bench reads slightly low.
 The noise bench runs .noise and .ac on pawl_analog in each range. The equivalent input noise is the
 integrated .noise at the input of the last rectifier, 10 kHz to 3 GHz, divided by the 10 MHz gain from the
 200 ohm source to that node. The conformance deck runs the same .noise before its sweeps and counts the
-result as power. The figures below come from the sign-off run of ``signoff/pawl.toml``, with the core
-extracted and the other blocks from the schematic.
+result as power. The figures below come from the CI run of ``signoff/pawl.toml`` on commit 2d83c96, with
+the core extracted and the other blocks from the schematic, at the four corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
    * - Figure
      - tt_27c_1v80
      - ss_n40c_1v62
      - ff_85c_1v98
-   * - Equivalent input noise, range 0 (µV) and floor (dBV)
-     - 854, -61.4
-     - 756, -62.4
-     - 934, -60.6
-   * - Equivalent input noise, range 1 (µV) and floor (dBV)
-     - 91.0, -80.8
-     - 79.0, -82.0
-     - 103.0, -79.7
+     - ff_85c_1v62
+   * - Equivalent input noise, range 0 (µV)
+     - 603
+     - 541
+     - 660
+     - 655
+   * - Equivalent input noise, range 1 (µV)
+     - 59.5
+     - 52.1
+     - 67.1
+     - 68.9
    * - Span without and with the noise, range 0 (dB)
-     - 74, 60
-     - 76, 62
-     - 68, 58
-   * - Span without and with the noise, range 1 (dB)
+     - 74, 62
+     - 74, 64
      - 72, 60
-     - 70, 60
-     - 72, 58
+     - 64, 56
+   * - Span without and with the noise, range 1 (dB)
+     - 70, 62
+     - 68, 62
+     - 72, 60
+     - 70, 62
+   * - Range 0 gain at 2, 10 and 20 MHz (dB)
+     - 46.25, 45.66, 43.20
+     - 47.60, 46.55, 43.06
+     - 45.04, 44.84, 43.24
+     - 43.28, 43.08, 41.50
+   * - Range 1 gain at 2, 10 and 20 MHz (dB)
+     - 66.26, 65.65, 63.15
+     - 67.77, 66.70, 63.14
+     - 64.82, 64.60, 62.96
+     - 62.72, 62.50, 60.88
+
+The table that follows is that of the three-corner build before 1.26, kept for comparison.
 
 The per-device totals of the noise bench at tt, grouped by block, are given in the following table. The
 extracted core is flat, so its devices are counted together. Its largest part is the LA1 pair.
@@ -572,12 +589,16 @@ limit of 2.4, which costs no power.
 2.4 Noise bandwidth against the 20 MHz response
 -----------------------------------------------
 
-The two 1 pF capacitors across the PGA output set the noise bandwidth of the cascade. In the second
-attempt of 1.14 they took the range 0 noise from 991 µV to 838 µV and the range 1 noise from 120 µV to
-104 µV at tt. Their cost is the 20 MHz response. The noise bench now gives 1.55 dB less gain at 20 MHz than
-at 2 MHz on range 1 at tt. The stretch row ``response_20mhz_vs_2mhz`` reads 1.86 dB at tt, 2.98 dB at ss
-and 1.03 dB at ff, against 1.02, 0.77 and 1.28 dB in the first cut. The binding span rows gain from the
-capacitors and the stretch row is missed, so they were kept.
+The top edge of the band first came from two 1 pF capacitors across the PGA output, which took the range 0
+noise from 991 µV to 838 µV and the range 1 noise from 120 µV to 104 µV at tt in the second attempt of
+1.14, and left the stretch row ``response_20mhz_vs_2mhz`` at 1.86 dB at tt, 2.98 dB at ss and 1.03 dB at
+ff_85c_1v98. The band edge now lies after each LA stage (1.27), which met both noise rows at 4.0 mW. Its
+cost is the 20 MHz response. The noise bench gives 3.05, 4.54, 1.80 and 1.78 dB less range 0 gain at
+20 MHz than at 2 MHz at tt, ss, ff_85c_1v98 and ff_85c_1v62, and the stretch row reads 3.38, 5.58, 1.97 and
+2.14 dB in the CI run of commit 2d83c96. On the schematic core, two capacitors of 6 x 6 µm a stage would
+have given 0.96 dB and 1.67 dB between the 2 and 20 MHz gains at tt and ss, with 754 µV of range 0 noise at
+ff_85c_1v62, over the 700 µV row. The noise rows come first, so the stretch row stays missed with this
+trade.
 
 2.5 Seeded noisy transient
 --------------------------

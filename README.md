@@ -27,45 +27,47 @@ SystemVerilog holds the coupling nodes while the bias settles, releases them, an
 
 ## 1. Results
 
-The table below gives the figures of one `signoff run signoff/pawl.toml` on this repository. The view
-column says what was simulated. "Extracted" means the whole detector with the drawn limiting cascade
-(pawl_core) extracted with capacitance and the other blocks from their schematics, with junction areas and
-estimated wire loads. "Schematic" means a block bench on schematics alone. "Model" means the Verilog-A
-model's sweep held against the extracted transistor sweep, and "routed" the sequencer's netlist from the
-OpenROAD flow. The span, slope and range shift
-count the input noise as power, from a .noise estimate in the same deck. The worst value is taken over the
-three corners tt_27c_1v80, ss_n40c_1v62 and ff_85c_1v98, and over COUNT 0 and 15 where the row has both.
+The table below gives the figures of one `signoff run signoff/pawl.toml` on this repository, the CI run of
+commit 2d83c96 (its circuits are those of this revision). The view column says what was simulated.
+"Extracted" means the whole detector with the drawn limiting cascade (pawl_core) extracted with capacitance
+and the other blocks from their schematics, with junction areas and estimated wire loads. "Schematic" means
+a block bench on schematics alone. "Model" means the Verilog-A model's sweep held against the extracted
+transistor sweep, and "routed" the sequencer's netlist from the OpenROAD flow. The span, slope and range
+shift count the input noise as power, from a .noise estimate in the same deck. The worst value is taken
+over the four corners tt_27c_1v80, ss_n40c_1v62, ff_85c_1v98 and ff_85c_1v62, and over COUNT 0 and 15
+where the row has both.
 
-| Figure                                            | Limit             | View      | Typical      | Worst                  |
-|---------------------------------------------------|-------------------|-----------|--------------|------------------------|
-| Log conformance span with noise, range 0          | ≥ 50 dB           | extracted | 60 dB        | 58 dB (ff)             |
-| Log conformance span with noise, range 1          | ≥ 50 dB           | extracted | 60 dB        | 58 dB (ff)             |
-| Span in 10 mismatch samples, range 0 / range 1    | ≥ 50 dB           | extracted | —            | 58 / 58 dB             |
-| Slope, range 0                                    | 7.5 to 12.5 mV/dB | extracted | 10.30 mV/dB  | 10.57 mV/dB (ff)       |
-| Range shift                                       | 19 to 21 dB       | extracted | 20.59 dB     | 20.64 dB (ff)          |
-| Whole-circuit level error after VALID             | ≤ 1 dB            | extracted | 0.63 dB      | 0.76 dB (ss)           |
-| Wake-up, output within 1 dB                       | ≤ 2 µs            | extracted | 1.59 µs      | 1.69 µs (ss, COUNT 15) |
-| Enable to VALID                                   | ≤ 2 µs            | extracted | 1.77 µs      | 1.77 µs (COUNT 15)     |
-| Power-down current, clock running                 | ≤ 2 µA            | extracted | 0.30 µA      | 0.47 µA (ff)           |
-| Active power at the top of range 0                | ≤ 5.2 mW          | extracted | 3.99 mW      | typical only           |
-| Bias loop phase margin                            | ≥ 60°             | schematic | 68.3°        | 67.6° (ss)             |
-| Bias start-up to 1 %                              | ≤ 0.5 µs          | schematic | 0.11 µs      | 0.20 µs (ss)           |
-| Equivalent input noise, range 0 (own row)         | ≤ 700 µV          | extracted | 854 µV       | 934 µV (ff), missed    |
-| Equivalent input noise, range 1 (own row)         | ≤ 100 µV          | extracted | 91.0 µV      | 103.0 µV (ff), missed  |
-| 20 MHz against 2 MHz response (stretch)           | ≤ 1 dB            | extracted | 1.86 dB      | 2.98 dB (ss), missed   |
-| Model agreement over both sweeps                  | ≤ 1 dB            | model     | 0.29 dB      | 0.75 dB (ss)           |
-| Sequencer bench failures, unknowns after reset    | 0, 0              | RTL, routed | 0, 0       | —                      |
-| Sequencer route violations                        | 0                 | routed    | 0            | —                      |
-| Sequencer setup slack, hold slack, 5 % derate     | ≥ 0 ns            | routed    | —            | 22.34 ns, 0.148 ns     |
+| Figure                                            | Limit             | View      | Typical      | Worst                        |
+|---------------------------------------------------|-------------------|-----------|--------------|------------------------------|
+| Log conformance span with noise, range 0          | ≥ 50 dB           | extracted | 62 dB        | 56 dB (ff_85c_1v62)          |
+| Log conformance span with noise, range 1          | ≥ 50 dB           | extracted | 62 dB        | 60 dB (ff_85c_1v98)          |
+| Span in 10 mismatch samples at tt, range 0 / 1    | ≥ 50 dB           | extracted | —            | 62 / 60 dB                   |
+| Slope, range 0                                    | 7.5 to 12.5 mV/dB | extracted | 10.08 mV/dB  | 9.78 to 10.31 mV/dB          |
+| Range shift                                       | 19 to 21 dB       | extracted | 20.30 dB     | 19.78 to 20.36 dB            |
+| Whole-circuit level error after VALID             | ≤ 1 dB            | extracted | 0.77 dB      | 0.89 dB (ss)                 |
+| Wake-up, output within 1 dB                       | ≤ 2 µs            | extracted | 1.53 µs      | 1.58 µs (ss, COUNT 15)       |
+| Enable to VALID                                   | ≤ 2 µs            | extracted | 1.77 µs      | 1.77 µs (COUNT 15)           |
+| VALID after settling, every case (own row)        | ≥ 0.15 µs         | extracted | —            | 0.19 µs (ss, COUNT 15)       |
+| Power-down current, clock running                 | ≤ 2 µA            | extracted | 0.30 µA      | 0.47 µA (ff_85c_1v98)        |
+| Active power at the top of range 0                | ≤ 5.2 mW          | extracted | 4.00 mW      | typical only                 |
+| Bias loop phase margin                            | ≥ 60°             | schematic | 68.3°        | 67.6° (ss)                   |
+| Bias start-up to 1 %                              | ≤ 0.5 µs          | schematic | 0.11 µs      | 0.20 µs (ss)                 |
+| Equivalent input noise, range 0 (own row)         | ≤ 700 µV          | extracted | 603 µV       | 660 µV (ff_85c_1v98)         |
+| Equivalent input noise, range 1 (own row)         | ≤ 100 µV          | extracted | 59.5 µV      | 68.9 µV (ff_85c_1v62)        |
+| 20 MHz against 2 MHz response (stretch)           | ≤ 1 dB            | extracted | 3.38 dB      | 5.58 dB (ss), missed         |
+| Model agreement over both sweeps                  | ≤ 1 dB            | model     | 1.03 dB      | 1.90 dB (ff_85c_1v62), missed |
+| Sequencer bench failures, unknowns after reset    | 0, 0              | RTL, routed | 0, 0       | —                            |
+| Sequencer route violations                        | 0                 | routed    | 0            | —                            |
+| Sequencer setup slack, hold slack, 5 % derate     | ≥ 0 ns            | routed    | —            | 22.54 ns, 0.143 ns           |
 
-`signoff run signoff/pawl_core.toml` signs off the drawn core alone: DRC clean in KLayout and Magic, LVS
-matched, capacitance extracted, its cascade gain row met at the three corners and its planted layout fault
-caught. Its last line is SIGNOFF PASS. The model row compares the Verilog-A model with the transistor sweep
-on the extracted core at each corner, both with their input noise counted. The sequencer's slack is taken
-at ss 100 °C 1.60 V and ff -40 °C 1.95 V with a 5 % derate. The input noise misses its own targets, and
-those two rows stand in `signoff/pending`, which CI prints, so the verdict of `signoff/pawl.toml` is
-SIGNOFF OPEN. The datasheet in `doc/datasheet.rst` has every figure at each corner, and `doc/design_notes.rst` the
-noise, crossing, model and seeded-transient records.
+`signoff run signoff/pawl_core.toml` signs off the drawn core alone at the four corners: DRC clean in
+KLayout and Magic, LVS matched, capacitance extracted, its cascade gain row met and its planted layout
+fault caught. The model rows miss, because the model does not yet follow the lower PGA loads and the band
+edge after the four LA stages, and they stand in `signoff/pending`, which CI prints, so the verdict of
+`signoff/pawl.toml` is SIGNOFF OPEN. The 20 MHz stretch row gates nothing, and its figure is the price of
+the band edge that met the noise rows. The datasheet in `doc/datasheet.rst` describes the design, and
+`doc/design_notes.rst` holds the noise, band, crossing, model and seeded-transient records. Where the
+datasheet's corner tables predate the band edge, its section 4.1 says so.
 
 ## 2. Use
 
