@@ -112,14 +112,14 @@ the design is signed off. SIGNOFF OPEN means that every failure is listed in `si
 
 ## 4. Continuous integration
 
-`.ci/run` installs what it uses, builds everything from source with `make all` (the sequencer, its
-synthesis, the core's GDS, the compiled model and the routed sequencer), runs `make test`, prints `signoff/pending` and its own run time. One
-conformance run on the extracted core (both ranges, .noise on each, 80 levels of 0.8 µs with a 2 ns
-maximum step) took 202 s of CPU time at tt_27c_1v80, measured with `/usr/bin/time` around
-`signoff sim` without mismatch samples. The model bench adds one such sweep at each corner, and the model
-sweep beside it takes under a second. In the CI run of this revision on 8 cores, the spec check of
-`signoff/pawl.toml` took 877 s and its fault check 403 s, and the whole of `.ci/run` 1388 s. `.ci/run`
-prints its own run time as its last line.
+`.ci/run` installs what it uses, runs `make detect` on the clean checkout, builds everything from source
+with `make all` (the sequencer, its synthesis, the core's GDS, the compiled model and the routed
+sequencer), runs `make test`, prints `signoff/pending`, and ends with its CPU time and its run time. With
+four corners the run of commit 2d83c96 on 8 cores took 2048 s and 11375 s of CPU time, and the spec check
+of `signoff/pawl.toml` alone 1464 s. That run stopped after `signoff/pawl.toml`, whose model rows were not
+yet in the pending list, so `signoff/pawl_core.toml` did not run in it, and a low-priority mismatch run
+shared the machine. The 30 minutes that CI aims at are therefore not shown yet. The largest share is the
+wakeup bench, which runs 56 cases, 14 at each corner.
 
 ## 5. Layout of the repository
 
