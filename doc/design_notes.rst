@@ -476,8 +476,12 @@ the PGA bench's gain change at 0 and +3 dBV with the old loads, and at ff_85c_1v
 bends within 2 dB of the window's end. Its band is one high-pass and one low-pass pole, fitted to the gains
 at 2, 10 and 20 MHz, while the path now has four equal poles after the LA stages, and at ss the fit misses
 those gains by 0.24 dB. The model rows ``model_agreement`` and ``model_intercept_difference`` stand in the
-pending list with these figures. The mend is a band of four poles in the model and an expansion fitted
-at +3 and +6 dBV as well, and it has not been made yet.
+pending list with these figures. One attempt gave the model four equal low-pass poles, fitted to the same
+three gains. The model bench at the four corners (``signoff sim signoff/pawl.toml model --samples 0``)
+then gave 1.28, 1.34, 1.28 and 2.13 dB of agreement at tt, ss, ff_85c_1v98 and ff_85c_1v62, worse than
+with one pole, and intercept differences up to 1.56 dB, so it was withdrawn. The poles sit in the model
+ahead of its PGA expansion, while in the circuit they follow the LA stages, and the expansion fitted with
+the old loads sets the top of range 0 where the differences lie. Those two parts are the next step.
 
 2. Records
 ==========
@@ -633,6 +637,14 @@ As in the first cut, near the floor the mean noisy reading lies under the power 
 pessimistic side of the two, and the noisy span was 2 dB shorter on range 0 and equal on range 1. A single
 0.4 µs reading 6 dB above the floor scatters by about 1 dB rms, so readings near the bottom of a range need
 averaging. The seeded sweep took 2.8 to 3.3 times the CPU time of the noiseless one.
+
+2.5.1 Runs not repeated on this build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The seeded sweeps above, the crossing table of 2.6 and the model records of 2.8 were made on the
+three-corner build before 1.26. ``make noise-transient`` now runs tt_27c_1v80 and ff_85c_1v62, and
+``make crossings`` and ``make model-records`` were not run again on this build, so their tables do not
+describe it yet. The fourth corner was run in mismatch instead, as 2.10 gives.
 
 2.6 Crossing corners
 --------------------
@@ -874,3 +886,38 @@ sequencer has no route or antenna violation, a worst setup slack of 22.34 ns and
 and the logic bench reports the sum of its RTL and gate-level failures. The planted fault
 ``valid_kept_on_range`` leaves VALID high through a RANGE restart, and the testbench counts each cycle of
 it against the reference model.
+
+
+2.10 Fourth corner in mismatch
+------------------------------
+
+``signoff sim signoff/pawl.toml conformance --corner ff_85c_1v62 --samples 10`` ran the conformance bench
+at ff_85c_1v62 in ten mismatch samples, with the core extracted, on the build of commit 2d83c96 (2312 s of
+CPU time). The results are given in the following table, with the nominal run beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - Nominal
+     - Ten samples
+   * - Span with the noise, range 0 (dB)
+     - 56
+     - 54 to 58
+   * - Span with the noise, range 1 (dB)
+     - 62
+     - 60 to 64
+   * - Slope, range 0 (mV/dB)
+     - 10.31
+     - 9.83 to 10.76
+   * - Range shift (dB)
+     - 19.78
+     - 19.72 to 20.05
+   * - Equivalent input noise, range 0 (µV)
+     - 655
+     - 651 to 663
+
+Every sample keeps 54 dB or more on range 0, against 50 to 54 dB in the same run on the build before 1.26,
+and two samples read 54 dB, under the 55 dB that the nominal corners keep.
+
