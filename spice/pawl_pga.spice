@@ -41,8 +41,8 @@ cw_source_n source_n vss 6f
 * degeneration and range switch
 * ------------------------------------------------------------------------------
 
-* Each outer arm is five load units in parallel, so that the body and not
-* the heads sets the range 1 degeneration and it tracks the loads.
+* Each outer arm is five units of the loads' width in parallel, so that the
+* body and not the heads sets the range 1 degeneration and it tracks the loads.
 xdeg_p1 source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=6.1
 xdeg_p2 source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=6.1
 xdeg_p3 source_p middle_p vss sky130_fd_pr__res_high_po w=2 l=6.1
@@ -60,14 +60,16 @@ cw_middle_n middle_n vss 3f
 * take about 4 dB off the range 0 degeneration.
 xdeg_c middle_p middle_n vss sky130_fd_pr__res_high_po w=1 l=26
 
-* range 1 shunt, about 20 ohm, its share of the 20 dB step is under 0.2 dB
+* range 1 shunt, about 10 ohm, wide enough that its on-resistance at 1.62 V
+* moves the range 1 gain by under 0.1 dB
 xrange middle_p range_q middle_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=8.7 as=8.7 pd=63.4 ps=63.4
 
 * ------------------------------------------------------------------------------
 * loads
 * ------------------------------------------------------------------------------
 
-* +6 dB in range 1, twice the width for twice the current
+* +6 dB in range 1, about 1.03 kohm, so the pair keeps 0.45 V of VDS at 1.62 V
+* and 85 C
 xload_p vdd outp vss sky130_fd_pr__res_high_po w=2 l=5.1
 xload_n vdd outn vss sky130_fd_pr__res_high_po w=2 l=5.1
 
