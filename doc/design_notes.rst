@@ -451,8 +451,8 @@ hard release, gave margins from 0.126 to 0.320 µs, so the bench's own phase had
 while the core is held, so the core couplings see no signal then, and after the release a 100 kohm path
 lets the Cin offset decay within a few hundred nanoseconds. The sequencer releases HOLD two cycles
 earlier (22 + COUNT cycles) and asserts VALID 18 cycles after the release, so VALID keeps its time of
-42 + COUNT cycles. The same phase sweep now gives 0.211 to 0.236 µs. The row valid_after_settling is raised
-from 0 to 0.15 µs.
+42 + COUNT cycles. The same phase sweep on the final input coupling of 1.32 gives 0.190 to 0.210 µs.
+The row valid_after_settling is raised from 0 to 0.15 µs.
 
 1.32 Top of range 0 bent by the input hold switches
 ---------------------------------------------------
@@ -462,7 +462,7 @@ ff_85c_1v62 read 2.8 dB high at -2 dBV and kept 54 dB with the noise counted, ag
 input coupling in the same tree (conformance bench on the schematic core). At the top of range 0 the
 plates swing about 0.55 V above vb_pga, past the supply at 1.62 V, and an lvt PMOS conducts at each peak,
 which pulls the PGA input down through the 5.45 Mohm. The PMOS halves are now regular-threshold devices.
-On the extracted core range 0 keeps 56 dB there, and the phase sweep of 1.31 still holds 0.21 µs.
+On the extracted core range 0 keeps 56 dB there, and the phase sweep of 1.31 holds 0.19 µs or more.
 
 1.33 Model agreement after the PGA and band changes
 ---------------------------------------------------
