@@ -115,11 +115,9 @@ the design is signed off. SIGNOFF OPEN means that every failure is listed in `si
 `.ci/run` installs what it uses, runs `make detect` on the clean checkout, builds everything from source
 with `make all` (the sequencer, its synthesis, the core's GDS, the compiled model and the routed
 sequencer), runs `make test`, prints `signoff/pending`, and ends with its CPU time and its run time. With
-four corners the run of commit 2d83c96 on 8 cores took 2048 s and 11375 s of CPU time, and the spec check
-of `signoff/pawl.toml` alone 1464 s. That run stopped after `signoff/pawl.toml`, whose model rows were not
-yet in the pending list, so `signoff/pawl_core.toml` did not run in it, and a low-priority mismatch run
-shared the machine. The 30 minutes that CI aims at are therefore not shown yet. The largest share is the
-wakeup bench, which runs 56 cases, 14 at each corner.
+four corners, the run of commit c964cbf on a clean clone with an empty HOME on 8 cores took 1428 s and
+8583 s of CPU time. Its spec check of `signoff/pawl.toml` took 930 s and the fault check 334 s. The
+largest share is the wakeup bench, which runs 56 cases, 14 at each corner.
 
 ## 5. Layout of the repository
 
