@@ -327,7 +327,7 @@ each corner (``signoff sim signoff/pawl.toml noise --samples 8`` at each corner)
 of the conformance deck.
 
 On the netlist signed before this change the fallback had found the same state as the DC solution, 755.7 µV
-and 79.0 µV at ss. With the input coupling of 1.28 (a time constant near 30 µs) it did not. The following
+and 79.0 µV at ss. With the input coupling of 1.28 (a time constant near 8 µs) it did not. The following
 table compares three operating points of the noise bench at ss_n40c_1v62 with that coupling and the PGA of
 1.26, before the band edge of 1.27. The lower two rows come from the ss deck run by hand.
 
@@ -406,7 +406,7 @@ la_bandwidth row still judges the stage alone.
 1.28 Input coupling corner a decade lower
 -----------------------------------------
 
-The input coupling now has its own cell, pawl_couple_in, with 5.45 pF and 5.45 Mohm a side, so that the
+The input coupling now has its own cell, pawl_couple_in, with 1.46 pF and 5.45 Mohm a side, so that the
 kT/C noise of its resistors leaves the band. It gave 21 % of the range 1 noise power before. With that time
 constant a hard release would leave the instantaneous input on the plates for the whole burst, so 100 kohm
 keeps each plate on vb for a while after HOLD falls, through switches whose gates follow HOLD through a

@@ -50,7 +50,7 @@ xhold_pn outn holdb vb vdd sky130_fd_pr__pfet_01v8     w=20 l=0.15 nf=4
 * ------------------------------------------------------------------------------
 
 * A hard release leaves the instantaneous input on the plates, and with the
-* 30 us time constant that offset would outlast VALID. After HOLD falls, 100 kohm
+* 8 us time constant that offset would outlast VALID. After HOLD falls, 100 kohm
 * keeps each plate on vb, so the offset decays with 150 ns while 10 MHz passes.
 * The soft switches open slowly on their delayed gates, 0.45 to 0.85 us after
 * HOLD falls, which leaves a fifth of the input peak or less at 10 MHz.
