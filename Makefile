@@ -132,7 +132,7 @@ model-records-bench: model
 # The records bench runs once at each corner, three at a time. A run that
 # fails is kept in the table as a failure with its log, not dropped.
 RECORD_OUT     := $(BUILD)/model_records
-RECORD_CORNERS := tt_27c_1v80 ss_n40c_1v62 ff_85c_1v98 \
+RECORD_CORNERS := tt_27c_1v80 ss_n40c_1v62 ff_85c_1v98 ff_85c_1v62 \
                   tt_n40c_1v62 tt_27c_1v62 tt_85c_1v62 tt_n40c_1v98 tt_27c_1v98 tt_85c_1v98
 
 .PHONY: model-records model-records-bench
@@ -193,8 +193,11 @@ NOISE_TIME    := /usr/bin/time -f 'user_s = %U\nsystem_s = %S\nwall_s = %e'
 
 .PHONY: noise-transient
 
-# The corners run one after the other, each with its two lanes at once.
-noise-transient: $(addprefix noise-transient-,$(NOISE_CORNERS))
+# The corners run one after the other, each with its two lanes at once. The
+# deck reads its noise source from $(NOISE_OUT)/setup.inc, which the corner
+# being run fills, so the corners never run in parallel, even under make -j.
+noise-transient:
+	for corner in $(NOISE_CORNERS); do $(MAKE) --no-print-directory noise-transient-$$corner || exit 1; done
 
 noise-transient-%:
 	rm -rf $(NOISE_OUT)/$* && mkdir -p $(NOISE_OUT)/$*
@@ -202,6 +205,7 @@ noise-transient-%:
 		$(NOISE_SIM) noise_transfer --corner $* --out $(NOISE_OUT)/$*/transfer 2>&1 | \
 		tee $(NOISE_OUT)/$*/transfer.log
 	$(PYTHON) measure/noise_transient.py setup $(NOISE_OUT)/$* benches/conformance.sp --corner $*
+	cp $(NOISE_OUT)/$*/setup.inc $(NOISE_OUT)/setup.inc
 	@pids=""; \
 	for index in 0 1; do \
 		( for kind in noisy quiet; do \
@@ -268,7 +272,7 @@ datasheet-figures: layout-figure
 # result here, so the table script judges each log instead and fails on a run
 # that judged no row.
 CROSS_OUT     := $(BUILD)/crossings
-CROSS_CORNERS := ss_85c_1v62 ff_n40c_1v98 ff_85c_1v62 ss_n40c_1v62_low_rc ff_85c_1v98_high_rc
+CROSS_CORNERS := ss_85c_1v62 ff_n40c_1v98 ff_85c_1v62_high_rc ss_n40c_1v62_low_rc ff_85c_1v98_high_rc
 CROSS_BENCHES := bias stability startup pga la rect out conformance
 
 .PHONY: crossings

@@ -120,6 +120,8 @@ echo "hold_readings = $&hold_count"     >> schedule.txt
 * level sweep
 * ------------------------------------------------------------------------------
 
+* KLU as in the conformance sweeps, since sparse stalls at the enable edge
+option klu
 tran 2n $&plan_stop 0 2n
 wrdata sweep.txt v(vout)
 let sweep_points = length(time)
@@ -133,6 +135,7 @@ print sweep_points
 if plan_noisy > 0.5
   alterparam holding = 1
   reset
+  option klu
   tran 2n $&hold_stop 0 2n
   wrdata hold.txt v(vout)
   let hold_points = length(time)

@@ -143,9 +143,14 @@ let d4 = db(a0/0.04472) - db(a4/1.0017)
 let d5 = db(a0/0.04472) - db(a5/1.4142)
 let d6 = db(a0/0.04472) - db(a6/1.9976)
 
-* signed gain change at 0 and +3 dBV, positive when the gain grows
-let change_0dbv_db = -d5
-let change_3dbv_db = -d6
+* signed gain change at each level, positive when the gain grows
+let change_m12dbv_db = -d1
+let change_m9dbv_db  = -d2
+let change_m6dbv_db  = -d3
+let change_m3dbv_db  = -d4
+let change_0dbv_db   = -d5
+let change_3dbv_db   = -d6
+print change_m12dbv_db change_m9dbv_db change_m6dbv_db change_m3dbv_db
 print change_0dbv_db change_3dbv_db
 
 * swing at the LA1 input at +6 dBV, where the PGA output runs out of room

@@ -520,18 +520,19 @@ block benches on the schematic, with their bias from pawl_bias and pawl_cmref.
 
 ``model/pawl_detector.va`` describes the detector by its equations and is compiled by OpenVAF to OSDI for
 ngspice with ``make model``. The pins are INP and INN, the range select and VOUT, and a fifth pin gives the
-LA4 output. The source voltage passes one high-pass and one low-pass pole and the PGA gain of the
-selected range, with the range 0 expansion and output limit. Part of the expansion follows the amplitude
-and part the instantaneous input, as the R0 current in the PGA bench shows. Four limiting stages follow,
-and five
-rectifier terms sum into the summing load, a static curve into a first-order lag. The equivalent input
-noise of each range is added in power at the input, and is silent in transient like the transistors.
+LA4 output. The source voltage passes one high-pass pole and the PGA gain of the selected range, with
+the range 0 expansion and output limit. Part of the expansion follows the amplitude and part the
+instantaneous input, as the R0 current in the PGA bench shows. Four limiting stages follow, each with one
+low-pass pole after its limit, as the band-edge capacitors load each LA output. Five rectifier terms sum
+into the summing load, a static curve into a first-order lag. The equivalent input noise of each range
+enters at the input with the density that gives its figure over the path's noise bandwidth, and is silent
+in transient like the transistors.
 
 The model bench takes every parameter at each corner from the block benches run through the corner's
 header and netlist, with the core extracted. The PGA and LA small-signal gains come from the noise bench's
 .ac in place on the core, the PGA expansion and limit from the PGA bench, the LA limit from the LA bench,
 the rectifier terms from the rect bench, the summing load from the out bench, and the band edges and
-input noise from the noise bench. Design notes 2.7 list every parameter at the three corners.
+input noise from the noise bench. Design notes 2.7 list every parameter at the four corners.
 
 5.2 Agreement with the transistors
 ----------------------------------

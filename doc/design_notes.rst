@@ -483,6 +483,42 @@ with one pole, and intercept differences up to 1.56 dB, so it was withdrawn. The
 ahead of its PGA expansion, while in the circuit they follow the LA stages, and the expansion fitted with
 the old loads sets the top of range 0 where the differences lie. Those two parts are the next step.
 
+1.34 Model time step, band placement and PGA law
+------------------------------------------------
+
+The model deck was run again on the stored block and transistor results of the model bench runs of 1.33,
+one part changed at a time. Three causes were found, and the model now has all three fixes.
+
+The first cause was the model's time step. The deck took 64 points a cycle at 10 MHz, so every cycle was
+sampled at the same phases. The rectifier terms of a limited stage have gaps of a few ns at each zero
+crossing, and their mean depended on where the samples fell. Moving the range 0 band edges by 1 % at tt, a
+shift of well under a degree at 10 MHz, moved the readings at -20 dBV by 0.3 dB, and the model's range 0
+read up to 3 mV above its range 1 at the same LA1 input. At 256 points a cycle both ranges agree within
+0.1 mV at equal LA1 input, and a step of 0.1 ns changes no reading by more than 0.03 dB. The model sweep
+then costs about 5 s of CPU time.
+
+The second cause was the place of the band. The model filtered the input by one pole, while in the circuit
+the band-edge capacitors load each LA output, after its limit. The rectifier of the next stage therefore
+sees a rounded limited wave, which gives less current than the square that the model formed. With the fine
+step the model read 0.4 to 0.9 dB high over the upper two thirds of both ranges at tt. The model now has
+one low-pass pole after each limiting stage, fitted with the input high-pass to the noise bench's gains at
+2, 10 and 20 MHz, and the stage gains measured through the poles are scaled back by the pole's loss at
+10 MHz. The input noise now passes the poles too, so its density is set from the noise bandwidth of four
+equal poles and the high-pass, referred to 10 MHz, and the model's .noise figure lies within 2 % of the
+transistors' at every corner.
+
+The third cause was the PGA law. It was fitted to the gain change at 0 and +3 dBV, and at ff_85c_1v62 the
+gain change rises from 0.73 dB at -3 dBV to 4.54 dB at 0 dBV. The PGA bench now prints the signed change
+at every level from -12 to +3 dBV, and the fit takes all six. At the top of range 0 only R0 still follows
+the level, so the fit weighs each R0 current error by the 2 dB of reading that 1 uA makes at the summing
+load. At ff_85c_1v62 the model's agreement went from 0.96 dB with equal weights to 0.63 dB, and its
+intercept difference from 1.19 dB to 0.30 dB.
+
+With the three fixes the model bench at ss_n40c_1v62 (``signoff sim signoff/pawl.toml model --samples 0``)
+gave an agreement of 0.83 dB and an intercept difference of 0.33 dB. The runs on the stored results gave
+0.61 and 0.11 dB at tt, 0.37 and 0.64 dB at ff_85c_1v98, and 0.63 and 0.30 dB at ff_85c_1v62. Both model
+rows left the pending list.
+
 2. Records
 ==========
 
@@ -710,15 +746,16 @@ and none is mended yet. They are listed here.
 ------------------
 
 ``model/pawl_detector.va`` is the detector as its equations, compiled by OpenVAF in ``make model``. The
-source voltage passes one high-pass and one low-pass pole, scaled to unit gain at 10 MHz, and the PGA gain
-of the selected range. Range 0 adds an expansion, part of it following the amplitude through a mean-square
-node with a 50 ns lag and part the instantaneous input, and a soft output limit. Four limiting
-stages follow, each a gain with a soft limit, and the last with its own gain because it drives R4 alone.
-Five rectifier terms take the LA1 input, the three inner stage inputs and the LA4 output, each as two
-logistic half-pair currents with a tail gradient, the last with the 20 % larger weight of R4. The summing
-load is a static curve with a square term into a first-order lag written with ``ddt``. The equivalent
-input noise of the selected range is added in power at the input through a noise node that is silent in
-transient.
+source voltage passes one high-pass pole, scaled to unit gain at 10 MHz, and the PGA gain of the selected
+range. Range 0 adds an expansion, part of it following the amplitude through a mean-square node with a
+50 ns lag and part the instantaneous input, and a soft output limit. Four limiting stages follow, each a
+gain with a soft limit and one low-pass pole after it, and the last with its own gain because it drives
+R4 alone. Five rectifier terms take the LA1 input, the three inner stage inputs and the LA4 output, each
+as two logistic half-pair currents with a tail gradient, the last with the 20 % larger weight of R4. The
+summing load is a static curve with a square term into a first-order lag written with ``ddt``. The
+equivalent input noise of the selected range enters at the input through a noise node that is silent in
+transient, with the density that gives its figure over the noise bandwidth of the high-pass and the four
+poles (1.34).
 
 The model bench runs the pga, la, rect, out and noise decks through the corner's header and netlist, fits
 the parameters, and runs the model's sweep and the transistor sweep of ``benches/conformance.sp`` with the
@@ -824,52 +861,46 @@ model's slope falls out of the ``model_slope_range0`` row.
 2.8 Long model records
 ----------------------
 
-``make model-records`` ran the records bench of ``benches/model_records.toml`` once at each of nine
-corners, the three sign-off corners and tt at -40 °C, 27 °C and 85 °C with 1.62 V and 1.98 V, without
+``make model-records`` ran the records bench of ``benches/model_records.toml`` once at each of ten
+corners, the four sign-off corners and tt at -40 °C, 27 °C and 85 °C with 1.62 V and 1.98 V, without
 mismatch samples. At each corner the bench characterised the blocks through the corner's header and
-netlist, with the core extracted, fitted the model, and ran the model alone. The conformance sweep used
-0.5 dB steps, and the response sweeps ran the 2 dB plan at 1, 2, 5, 10, 20 and 30 MHz. A response figure
-is the largest shift from the 10 MHz sweep, in dB of its slope, inside the 10 MHz span. Every figure in
-the table below is from the model of 1.22 attempt 5, in that run, and the table was written by
-``scripts/model_records_table.py``. No corner failed. The whole run took 2 min 22 s of wall time and
-12 min 40 s of CPU time.
+netlist, with the core extracted, fitted the model of 1.34, and ran the model alone. The conformance sweep
+used 0.5 dB steps, and the response sweeps ran the 2 dB plan at 1, 2, 5, 10, 20 and 30 MHz. A response
+figure is the largest shift from the 10 MHz sweep, in dB of its slope, inside the 10 MHz span. The table
+below was written by ``scripts/model_records_table.py`` from that run. No corner failed. The whole run
+took about 5 minutes of wall time with three corners at once. Its CPU time was not measured.
 
-.. table::
-   :widths: auto
+=============================================== =========== ============ =========== =========== ============ =========== =========== ============ =========== ===========
+Figure                                          tt_27c_1v80 ss_n40c_1v62 ff_85c_1v98 ff_85c_1v62 tt_n40c_1v62 tt_27c_1v62 tt_85c_1v62 tt_n40c_1v98 tt_27c_1v98 tt_85c_1v98
+=============================================== =========== ============ =========== =========== ============ =========== =========== ============ =========== ===========
+Span with the noise, range 0 (dB), 0.5 dB steps 64.0        64.0         62.0        55.0        64.0         63.5        62.0        63.5         64.5        63.5       
+Span with the noise, range 1 (dB), 0.5 dB steps 62.5        63.0         62.0        63.5        62.5         62.5        63.0        63.5         63.0        63.0       
+Slope, range 0 (mV/dB)                          10.04       9.76         10.30       10.32       9.89         10.15       10.33       9.79         9.98        10.18      
+Slope, range 1 (mV/dB)                          9.98        9.74         10.13       10.19       9.86         10.04       10.10       9.77         9.94        10.05      
+Intercept, range 0 (dBV)                        -94.6       -96.7        -91.9       -89.5       -93.9        -92.8       -91.7       -97.4        -96.2       -95.0      
+Intercept, range 1 (dBV)                        -115.0      -116.9       -112.6      -109.6      -114.1       -113.2      -112.6      -117.7       -116.5      -115.7     
+Largest error inside the span, range 0 (dB)     0.89        0.94         0.94        0.97        0.98         0.90        0.91        0.96         0.98        1.00       
+Largest error inside the span, range 1 (dB)     0.91        0.97         0.93        0.99        0.94         0.96        1.00        0.98         0.94        0.94       
+Response at 1 MHz against 10 MHz, range 0 (dB)  -0.42       +0.63        -0.99       -1.09       -0.43        -0.46       -1.00       -0.45        -0.43       -0.37      
+Response at 1 MHz against 10 MHz, range 1 (dB)  -0.40       +0.82        -0.96       -0.94       +0.43        -0.37       +0.40       -0.43        -0.41       +0.36      
+Response at 2 MHz against 10 MHz, range 0 (dB)  +0.60       +1.02        +0.27       +0.30       +0.73        +0.62       +0.62       +0.77        +0.62       +0.58      
+Response at 2 MHz against 10 MHz, range 1 (dB)  +0.72       +1.12        +0.46       +0.48       +0.86        +0.76       +0.82       +0.84        +0.72       +0.78      
+Response at 5 MHz against 10 MHz, range 0 (dB)  +0.63       +0.98        +0.37       +0.39       +0.62        +0.62       +0.64       +0.62        +0.62       +0.65      
+Response at 5 MHz against 10 MHz, range 1 (dB)  +0.64       +1.00        +0.42       +0.43       +0.65        +0.64       +0.67       +0.63        +0.64       +0.68      
+Response at 20 MHz against 10 MHz, range 0 (dB) -2.39       -3.46        -1.53       -1.54       -2.44        -2.38       -2.44       -2.36        -2.41       -2.46      
+Response at 20 MHz against 10 MHz, range 1 (dB) -2.44       -3.53        -1.62       -1.81       -2.50        -2.45       -2.73       -2.41        -2.47       -2.54      
+Response at 30 MHz against 10 MHz, range 0 (dB) -6.09       -8.81        -3.77       -4.15       -6.42        -6.32       -6.19       -5.86        -5.83       -6.28      
+Response at 30 MHz against 10 MHz, range 1 (dB) -6.26       -8.97        -4.39       -4.55       -6.55        -6.53       -6.94       -5.93        -5.95       -6.51      
+=============================================== =========== ============ =========== =========== ============ =========== =========== ============ =========== ===========
 
-   =============================================== =========== ============ =========== ============ =========== =========== ============ =========== ===========
-   Figure                                          tt_27c_1v80 ss_n40c_1v62 ff_85c_1v98 tt_n40c_1v62 tt_27c_1v62 tt_85c_1v62 tt_n40c_1v98 tt_27c_1v98 tt_85c_1v98
-   =============================================== =========== ============ =========== ============ =========== =========== ============ =========== ===========
-   Span with the noise, range 0 (dB), 0.5 dB steps 61.5        63.5         59.0        63.0         61.0        51.5        63.0         62.0        59.5       
-   Span with the noise, range 1 (dB), 0.5 dB steps 61.0        61.5         60.5        60.5         60.5        60.5        61.5         61.0        61.0       
-   Slope, range 0 (mV/dB)                          10.37       9.99         10.65       10.16        10.51       10.55       10.02        10.31       10.56      
-   Slope, range 1 (mV/dB)                          10.23       9.95         10.35       10.08        10.28       10.38       9.98         10.19       10.32      
-   Intercept, range 0 (dBV)                        -93.0       -95.7        -90.0       -92.7        -91.0       -90.6       -96.3        -94.5       -92.9      
-   Intercept, range 1 (dBV)                        -113.7      -116.0       -111.3      -112.8       -112.0      -111.0      -116.8       -115.3      -114.3     
-   Largest error inside the span, range 0 (dB)     0.85        0.96         1.00        0.98         0.96        0.98        0.96         0.86        1.00       
-   Largest error inside the span, range 1 (dB)     1.00        0.92         0.98        0.91         0.98        0.96        0.91         0.89        0.90       
-   Response at 1 MHz against 10 MHz, range 0 (dB)  -1.46       -0.74        -1.98       -1.34        -1.51       -0.37       -1.01        -1.22       -1.31      
-   Response at 1 MHz against 10 MHz, range 1 (dB)  -0.59       -0.31        -0.98       -0.36        -0.58       -0.56       -0.68        -0.60       -0.51      
-   Response at 2 MHz against 10 MHz, range 0 (dB)  -0.75       +0.82        -1.06       -0.82        -0.76       +0.51       -0.59        -0.59       -0.63      
-   Response at 2 MHz against 10 MHz, range 1 (dB)  +0.45       +0.80        -0.14       +0.42        +0.46       +0.48       +0.44        +0.49       +0.50      
-   Response at 5 MHz against 10 MHz, range 0 (dB)  +0.55       +0.79        -0.40       +0.53        +0.53       +0.57       +0.55        +0.56       +0.58      
-   Response at 5 MHz against 10 MHz, range 1 (dB)  +0.53       +0.79        +0.30       +0.47        +0.53       +0.54       +0.53        +0.56       +0.56      
-   Response at 20 MHz against 10 MHz, range 0 (dB) -2.28       -2.69        -1.64       -1.80        -2.23       -1.88       -1.79        -2.26       -1.92      
-   Response at 20 MHz against 10 MHz, range 1 (dB) -1.79       -2.26        -1.74       -1.45        -1.91       -1.87       -1.93        -1.78       -1.93      
-   Response at 30 MHz against 10 MHz, range 0 (dB) -3.96       -4.70        -2.90       -3.80        -3.93       -3.84       -3.82        -3.97       -4.51      
-   Response at 30 MHz against 10 MHz, range 1 (dB) -3.68       -4.70        -2.42       -3.38        -3.66       -3.76       -3.63        -3.78       -4.07      
-   =============================================== =========== ============ =========== ============ =========== =========== ============ =========== ===========
-
-The range 1 span with the noise counted stays at 60.5 to 61.5 dB over the whole temperature and supply
-range. The range 0 span is 59 to 63.5 dB except at tt, 85 °C and 1.62 V, where it is 51.5 dB, still
-within the specification's 50 dB. That corner lies inside the specified range but is no sign-off corner,
-and the transistor crossings nearest to it, ss and ff at 85 °C and 1.62 V, gave 54 and 52 dB (2.6). The
-slope stays within 9.95 to 10.65 mV/dB, and the intercept moves by 5.7 dB from tt at -40 °C and 1.98 V to
-tt at 85 °C and 1.62 V. The 20 MHz response falls 1.5 to 2.7 dB below 10 MHz and the 30 MHz response 2.4
-to 4.7 dB. These are the model's band edges, fitted to the noise bench's gains at 2, 10 and 20 MHz, so the
-30 MHz and 1 MHz figures are extrapolations of that fit, not transistor results. The range 0 figures at 1
-and 2 MHz come from the top two levels, +2 and +4 dBV, where the model's expansion follows a 50 ns lag
-that no transistor run has checked below 10 MHz.
+The range 1 span with the noise counted stays at 62 to 63.5 dB over the whole temperature and supply
+range. The range 0 span is 62 to 64.5 dB except at ff_85c_1v62, where it is 55 dB, as in the transistor
+sweep of that corner. The slope stays within 9.74 to 10.33 mV/dB. The range 0 intercept moves by 5.7 dB
+over tt, from -97.4 dBV at -40 °C and 1.98 V to -91.7 dBV at 85 °C and 1.62 V, and lies at -89.5 dBV at
+ff_85c_1v62. The 20 MHz response falls 1.5 to 3.5 dB below 10 MHz,
+which matches the noise bench's gains, since the band edges were fitted to them. The 30 MHz response falls
+3.8 to 9.0 dB and the 1 MHz response lies within 1.1 dB. Both lie outside the three gains of the fit, so
+they are extrapolations of the model's band and not transistor results.
 
 2.9 Sequencer flow
 ------------------

@@ -37,11 +37,15 @@ NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES    = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 RECT_LEVELS_MV   = (0, 25, 50, 100, 150, 200, 300, 800)
+CHANGE_LEVELS    = (-12, -9, -6, -3, 0, 3)
+CHANGE_NAMES     = ("m12", "m9", "m6", "m3", "0", "3")
+R0_WEIGHT        = 2.0
 SQUARE_SHARPNESS = 4
 PGA_SHAPE        = 6
 LA_POINTS        = 8
 OUT_POINTS_UA    = (10, 20, 30, 40, 50)
 BAND_HZ          = 10e6
+STAGE_POLES      = 4
 PHASE            = np.linspace(0, 2 * np.pi, 512, endpoint=False)
 SINE             = np.sin(PHASE)
 
@@ -187,15 +191,17 @@ def pga_wave(amplitude, gain, expansion, power, mix, sign, top):
 def fit_pga(figures, gain, rect_terms):
     """Range 0 expansion law and shape from the gain change and the R0 current of the PGA bench.
 
-    The two gain changes fix the law's fundamental, and the R0 currents fix how
-    much of it follows the instantaneous input and how much the amplitude.
+    The gain changes from -12 to +3 dBV fix the law's fundamental, and the R0
+    currents fix how much of it follows the instantaneous input and how much
+    the amplitude. Only R0 still follows the level at the top of range 0, so
+    its current errors count at the 2 dB of reading that 1 uA makes there.
     """
     top = figure(figures, "pga", "limit_range0_mv") * 1e-3
-    changes = np.array([figure(figures, "pga", f"change_{level}dbv_db") for level in ("0", "3")])
+    changes = np.array([figure(figures, "pga", f"change_{name}dbv_db") for name in CHANGE_NAMES])
     currents = np.array([figure(figures, "pga", f"r0_{level}dbv_ua") for level in ("0", "3", "6")])
     currents -= figure(figures, "pga", "r0_30dbv_ua")
-    sign = 1.0 if changes[1] >= 0 else -1.0
-    peaks = {level: np.sqrt(2) * 10 ** (level / 20) for level in (-30, 0, 3, 6)}
+    sign = 1.0 if changes[-1] >= 0 else -1.0
+    peaks = {level: np.sqrt(2) * 10 ** (level / 20) for level in (-30, *CHANGE_LEVELS, 6)}
 
     def fundamental(wave):
         return 2 * abs(np.mean(wave * np.exp(-1j * PHASE)))
@@ -206,9 +212,9 @@ def fit_pga(figures, gain, rect_terms):
     def residual(p):
         expansion, power, mix = p
         waves = {level: pga_wave(peak, gain, expansion, power, mix, sign, top)[0] for level, peak in peaks.items()}
-        change = [20 * np.log10(fundamental(waves[level]) / (gain * peaks[level])) for level in (0, 3)]
+        change = [20 * np.log10(fundamental(waves[level]) / (gain * peaks[level])) for level in CHANGE_LEVELS]
         current = [r0_current(waves[level]) - r0_current(waves[-30]) for level in (0, 3, 6)]
-        return np.append(np.array(change) - changes, np.array(current) - currents)
+        return np.append(np.array(change) - changes, R0_WEIGHT * (np.array(current) - currents))
 
     found = least_squares(residual, x0=[2.0, 4.0, 0.5], bounds=([0.5, 2.0, 0.0], [10.0, 20.0, 1.0]))
     if not found.success:
@@ -233,11 +239,11 @@ def fit_limiter(figures, gain):
 
 
 def band_gain_db(frequency, high_pass, low_pass):
-    return -10 * np.log10((1 + (high_pass / frequency) ** 2) * (1 + (frequency / low_pass) ** 2))
+    return -10 * np.log10((1 + (high_pass / frequency) ** 2) * (1 + (frequency / low_pass) ** 2) ** STAGE_POLES)
 
 
 def fit_band(noise, index):
-    """High-pass and low-pass edges that give the 2 MHz and 20 MHz gains against 10 MHz."""
+    """High-pass edge and stage pole that give the 2 MHz and 20 MHz gains against 10 MHz."""
     centre = figure(noise, "noise", f"gain_range{index}_10mhz_db")
     targets = np.array([figure(noise, "noise", f"gain_range{index}_2mhz_db") - centre,
                         figure(noise, "noise", f"gain_range{index}_20mhz_db") - centre])
@@ -408,12 +414,15 @@ def check_inputs():
 
 
 def plan_text(plan):
-    """The sweep plan as .param lines, with a time step of at least 64 points a cycle.
+    """The sweep plan as .param lines, with a time step of at least 256 points a cycle.
 
     The model's stages are functions, not nodes, so the step control cannot
-    see their edges, and a coarser step reads the rectified pulses unevenly.
+    see their edges. The rectified pulses have gaps of a few ns at each zero
+    crossing, and a step that divides the period samples them at the same
+    phase every cycle. At 64 points a cycle the mean moved by 0.3 dB when the
+    band edges moved the phase by a fraction of a degree.
     """
-    step = min(1e-9, 1 / (64 * spice_number(plan["freq"])))
+    step = min(0.25e-9, 1 / (256 * spice_number(plan["freq"])))
     return "".join(f".param {key} = {value}\n" for key, value in plan.items()) + f".param tstep = {step:.4g}\n"
 
 

@@ -9,6 +9,7 @@ module pawl_detector(inp, inn, rangesel, vout, stage4);
     inout inp, inn, rangesel, vout, stage4;
     electrical inp, inn, rangesel, vout, stage4;
     electrical noise_node, slow, band, power, lag;
+    electrical la1, la2, la3, la4;
 
     // -------------------------------------------------------------------------
     // parameters
@@ -30,14 +31,16 @@ module pawl_detector(inp, inn, rangesel, vout, stage4);
     parameter real pga_shape       = 6       from [1:inf);
     parameter real range_threshold = 0.9;
 
-    // band edges of the path to the last rectifier, per range
+    // band edges per range: one high-pass at the input and one low-pass pole
+    // at the output of each limiting stage
     parameter real high_pass0      = 0.5e6   from (0:inf);
-    parameter real low_pass0       = 30e6    from (0:inf);
+    parameter real low_pass0       = 40e6    from (0:inf);
     parameter real high_pass1      = 0.5e6   from (0:inf);
-    parameter real low_pass1       = 30e6    from (0:inf);
+    parameter real low_pass1       = 40e6    from (0:inf);
     parameter real band_frequency  = 10e6    from (0:inf);
 
-    // limiting stage, input to the next input; the last drives R4 alone
+    // limiting stage, input to the next input at the band frequency, its
+    // pole included; the last drives R4 alone
     parameter real la_gain         = 5.8     from (0:inf);
     parameter real la_gain_last    = 6.0     from (0:inf);
     parameter real la_limit        = 1.0     from (0:inf);
@@ -57,10 +60,9 @@ module pawl_detector(inp, inn, rangesel, vout, stage4);
     parameter real out_curvature   = 0;
     parameter real out_tau         = 60e-9   from (0:inf);
 
-    // equivalent input noise, rms over the noise bandwidth
+    // equivalent input noise, rms over the noise bandwidth of the path
     parameter real noise0          = 850e-6  from [0:inf);
     parameter real noise1          = 90e-6   from [0:inf);
-    parameter real noise_bandwidth = 100e6   from (0:inf);
 
     // -------------------------------------------------------------------------
     // stage functions
@@ -84,7 +86,7 @@ module pawl_detector(inp, inn, rangesel, vout, stage4);
                   * (1 / (1 + exp((offset - v) / scale)) + 1 / (1 + exp((offset + v) / scale)));
     endfunction
 
-    real gain, expansion, noise, high_pass, low_pass, norm, vin, vpga, swell;
+    real gain, expansion, noise, high_pass, low_pass, norm, pole_norm, noise_bandwidth, vin, vpga, swell;
     real stage0, stage1, stage2, stage3, stage4_v;
     real isum, target;
 
@@ -108,25 +110,27 @@ module pawl_detector(inp, inn, rangesel, vout, stage4);
             low_pass  = low_pass0;
         end
 
-        // The noise node is silent in transient. In .noise it adds the input
-        // noise in power, flat up to a pole that gives the noise bandwidth.
+        // The noise node is silent in transient. In .noise it adds a white
+        // input noise that the band shapes, with the density that gives the
+        // input noise over the path's noise bandwidth, referred to the band
+        // frequency. Four equal poles pass 5 pi / 32 of their edge, and the
+        // high-pass edge takes off pi / 2 of its own.
+        pole_norm       = sqrt(1 + pow(band_frequency / low_pass, 2));
+        noise_bandwidth = (low_pass * 5 * `M_PI / 32 - high_pass * `M_PI / 2) * pow(pole_norm, 8);
         I(noise_node) <+ V(noise_node);
-        I(noise_node) <+ ddt(V(noise_node)) / (4 * noise_bandwidth);
         I(noise_node) <+ white_noise(noise * noise / noise_bandwidth, "input");
 
         // ---------------------------------------------------------------------
         // signal path
         // ---------------------------------------------------------------------
 
-        // One high-pass and one low-pass pole, scaled to unit gain at the
-        // band frequency where the PGA gain was measured. The slow node
-        // follows the input below the high-pass edge and is taken off it.
-        norm = sqrt((1 + pow(high_pass / band_frequency, 2))
-                  * (1 + pow(band_frequency / low_pass, 2)));
+        // One high-pass pole, scaled to unit gain at the band frequency
+        // where the gains were measured. The slow node follows the input
+        // below the edge and is taken off it.
+        norm = sqrt(1 + pow(high_pass / band_frequency, 2));
         I(slow) <+ V(slow) - norm * V(inp, inn);
         I(slow) <+ ddt(V(slow)) / (`M_TWO_PI * high_pass);
         I(band) <+ V(band) - (norm * V(inp, inn) - V(slow));
-        I(band) <+ ddt(V(band)) / (`M_TWO_PI * low_pass);
 
         vin = V(band) + V(noise_node);
 
@@ -141,11 +145,25 @@ module pawl_detector(inp, inn, rangesel, vout, stage4);
               + pga_mix * pow(abs(vin) / pga_expansion, pga_power) / pga_norm;
         vpga = gain * vin * (1 + expansion * swell);
 
-        stage0   = limiter(vpga, 1, pga_limit, pga_shape);
-        stage1   = limiter(stage0, la_gain, la_limit, la_shape);
-        stage2   = limiter(stage1, la_gain, la_limit, la_shape);
-        stage3   = limiter(stage2, la_gain, la_limit, la_shape);
-        stage4_v = limiter(stage3, la_gain_last, la_limit, la_shape);
+        // Each limiting stage drives the band-edge capacitors across its
+        // output, so its pole follows the limit and rounds the limited wave
+        // that the next rectifier sees. The stage gains were measured through
+        // that pole at the band frequency, so they are scaled back up.
+        stage0 = limiter(vpga, 1, pga_limit, pga_shape);
+
+        I(la1) <+ V(la1) - limiter(stage0, la_gain * pole_norm, la_limit, la_shape);
+        I(la1) <+ ddt(V(la1)) / (`M_TWO_PI * low_pass);
+        I(la2) <+ V(la2) - limiter(V(la1), la_gain * pole_norm, la_limit, la_shape);
+        I(la2) <+ ddt(V(la2)) / (`M_TWO_PI * low_pass);
+        I(la3) <+ V(la3) - limiter(V(la2), la_gain * pole_norm, la_limit, la_shape);
+        I(la3) <+ ddt(V(la3)) / (`M_TWO_PI * low_pass);
+        I(la4) <+ V(la4) - limiter(V(la3), la_gain_last * pole_norm, la_limit, la_shape);
+        I(la4) <+ ddt(V(la4)) / (`M_TWO_PI * low_pass);
+
+        stage1   = V(la1);
+        stage2   = V(la2);
+        stage3   = V(la3);
+        stage4_v = V(la4);
 
         isum = rectifier(stage0,   rect_saturation,               rect_offset, rect_scale, rect_gradient)
              + rectifier(stage1,   rect_saturation,               rect_offset, rect_scale, rect_gradient)

@@ -68,7 +68,9 @@ def pga_figures(gain, expansion, power, mix, top, rect_terms):
         wave, _ = model_bench.pga_wave(peak, gain, expansion, power, mix, 1.0, top)
         return 20 * np.log10(2 * abs(np.mean(wave * np.exp(-1j * model_bench.PHASE))) / (gain * peak))
 
-    figures = {"limit_range0_mv": top * 1e3, "change_0dbv_db": change(0), "change_3dbv_db": change(3)}
+    figures = {"limit_range0_mv": top * 1e3}
+    for name, level in zip(model_bench.CHANGE_NAMES, model_bench.CHANGE_LEVELS):
+        figures[f"change_{name}dbv_db"] = change(level)
     for name, level in (("30", -30), ("0", 0), ("3", 3), ("6", 6)):
         figures[f"r0_{name}dbv_ua"] = r0(np.sqrt(2) * 10 ** (level / 20))
     return figures
