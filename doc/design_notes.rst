@@ -519,6 +519,18 @@ gave an agreement of 0.83 dB and an intercept difference of 0.33 dB. The runs on
 0.61 and 0.11 dB at tt, 0.37 and 0.64 dB at ff_85c_1v98, and 0.63 and 0.30 dB at ff_85c_1v62. Both model
 rows left the pending list.
 
+1.35 Seeded transient at the fourth corner
+------------------------------------------
+
+``make noise-transient`` failed twice on its first run at two corners. Each corner writes its own noise
+source to a setup file, but the deck read one fixed path, which no corner wrote, so every sweep stopped at
+its include. The setup step now copies the corner's file to that path, and the corners run one after the
+other from a loop, so that a parallel make cannot mix them. The range 1 noisy sweep at tt then stopped at
+the enable edge at 100 ns with "timestep too small" on the range source's branch. That deck ran with the
+sparse solver, while the conformance sweeps, which start from the same power-down state, select KLU. With
+KLU the sweep ran through, and all eight sweeps of 2.5 finished. The cause inside the sparse solver was
+not traced.
+
 2. Records
 ==========
 
@@ -643,104 +655,123 @@ trade.
 2.5 Seeded noisy transient
 --------------------------
 
-``make noise-transient`` ran one seeded sweep of each range at tt_27c_1v80, with the core extracted and a
-trrandom source in series with the 200 ohm source, held for 2 ns a step and sized from the noise_transfer
-run so that the last rectifier sees the .noise total (2.22 mV rms on range 0, 0.239 mV rms on range 1). Its
-report compares the noisy sweep with the estimate of the conformance measurement, the noiseless curve read
-at 10 log(S + N^2). The results are given in the following table.
+``make noise-transient`` ran one seeded sweep of each range at tt_27c_1v80 and at ff_85c_1v62, with the
+core extracted and a trrandom source in series with the 200 ohm source, held for 4 ns a step and sized
+from the noise_transfer run so that the last rectifier sees the .noise total. Its report compares the
+noisy sweep with the estimate of the conformance measurement, the noiseless curve read at
+10 log(S + N^2). The results are given in the following table, from the reports in
+``build/noise_transient/<corner>/report.txt`` of that run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 40 15 15 15 15
 
    * - Figure
-     - Range 0
-     - Range 1
+     - tt, range 0
+     - tt, range 1
+     - ff_85c_1v62, range 0
+     - ff_85c_1v62, range 1
+   * - Input noise from .noise (µV)
+     - 603.1
+     - 59.5
+     - 654.7
+     - 68.9
    * - Span noiseless, estimated, noisy (dB)
-     - 74, 60, 58
-     - 72, 60, 60
-   * - Noisy mean less estimate at the lowest sweep level (dB)
-     - -2.09 at -74 dBV
-     - -2.30 at -88 dBV
-   * - Single 0.4 µs readings at the window edge, sigma and spread (dB)
-     - 1.00 and 2.81 at -56 dBV
-     - 0.93 and 2.70 at -74 dBV
+     - 74, 62, 56
+     - 70, 62, 52
+     - 64, 56, 52
+     - 70, 62, 52
+   * - Largest noisy less estimate over the sweep (dB)
+     - -2.79
+     - -2.04
+     - -3.10
+     - -1.39
+   * - Single readings 6 dB above the floor, mean less estimate and sigma (dB)
+     - -1.56, 1.47
+     - -1.55, 1.45
+     - -1.59, 1.42
+     - -1.65, 1.47
    * - CPU time of the noisy and the noiseless sweep (s)
-     - 541 and 166
-     - 476 and 170
+     - 296 and 107
+     - 296 and 104
+     - 271 and 111
+     - 276 and 121
 
-As in the first cut, near the floor the mean noisy reading lies under the power rule, so the estimate is the
-pessimistic side of the two, and the noisy span was 2 dB shorter on range 0 and equal on range 1. A single
-0.4 µs reading 6 dB above the floor scatters by about 1 dB rms, so readings near the bottom of a range need
-averaging. The seeded sweep took 2.8 to 3.3 times the CPU time of the noiseless one.
-
-2.5.1 Runs not repeated on this build
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The seeded sweeps above, the crossing table of 2.6 and the model records of 2.8 were made on the
-three-corner build before 1.26. ``make noise-transient`` now runs tt_27c_1v80 and ff_85c_1v62, and
-``make crossings`` and ``make model-records`` were not run again on this build, so their tables do not
-describe it yet. The fourth corner was run in mismatch instead, as 2.10 gives.
+The noisy spans are 4 to 10 dB shorter than the estimate, and at both corners they reach the
+specification's 50 dB but not the 55 dB of the own span rows, which are judged by the estimate. On the
+three-corner build they were 58 and 60 dB at tt. The sweep reads each level once, over 0.4 µs, and near
+the floor a single reading now scatters by about 1.45 dB rms against 1.0 dB before. The band-edge
+capacitors cut the noise bandwidth at the rectifiers to about 21 MHz for four poles near 43 MHz, against
+about 52 MHz for the one pole near 33 MHz before, so 0.4 µs holds about 2.5 times fewer independent
+samples of the noise, and the scatter of its mean rises by about 1.6 times. The best run of the noisy
+sweep then ends where one reading falls more than 1 dB off the line. Its mean still lies under the power
+rule near the floor, by 1.6 dB at 6 dB above it, so the estimate stays the pessimistic side for the mean
+reading, and a radio that reads near the bottom of a range needs to average several readings. The sweeps
+ran with KLU, as 1.35 gives.
 
 2.6 Crossing corners
 --------------------
 
 ``make crossings`` ran each block bench and the conformance bench once at five crossing corners, without
 mismatch samples, through ``benches/crossings.toml``, with the core extracted and the other blocks from the
-schematic. The ss and ff corners there use typical resistors and capacitors unless named. Each row gives its
-worst case, and a row with temperature cases runs them at every crossing too. The table was written by
-``scripts/crossings_table.py`` from that run.
+schematic. The ss and ff corners there use typical resistors and capacitors unless named. The fourth
+sign-off corner took the place of the ff, 85 °C, 1.62 V crossing, which is now run with high resistors and
+capacitors instead. Each row gives its worst case, and a row with temperature cases runs them at every
+crossing too. The table was written by ``scripts/crossings_table.py`` from that run, which took about
+8 minutes of wall time with four runs at once.
 
 .. table::
    :widths: auto
 
-   =========================== ===================== ======================= ================= ================ ======================= ===================
-   Row                         Limit                 ss_85c_1v62             ff_n40c_1v98      ff_85c_1v62      ss_n40c_1v62_low_rc     ff_85c_1v98_high_rc
-   =========================== ===================== ======================= ================= ================ ======================= ===================
-   bias_igm                    >= 7, <= 14.5 uA      11.97                   7.908             10.29            11.08                   9.005              
-   bias_iref                   >= 9, <= 11.5 uA      10.04                   9.957             9.386            12.46 missed            8.255 missed       
-   bias_la_margin              >= 0.2, <= 0.42 V     0.3429                  0.2649            0.3387           0.2452                  0.3693             
-   bias_loop_phase_margin      >= 60 deg             69.44                   66.51             71.76            65.08                   71.65              
-   bias_loop_unity_gain        >= 10, <= 35 MHz      23.62                   31.66             20.13            36.77 missed            19.71              
-   bias_nodes_startup          <= 0.3 us             0.1811                  0.1688            0.1701           0.1888                  0.1659             
-   bias_off_current            <= 0.1 uA             0.00131                 6.168e-05         0.06461          4.199e-05               0.0669             
-   bias_pga_margin             >= 0.38, <= 0.75 V    0.6404                  0.7221            0.6693           0.6241                  0.7317             
-   bias_startup                <= 0.5 us             0.1107                  0.1128            0.1091           0.1379                  0.1052             
-   la_bandwidth                >= 150 MHz            204.7                   202.1             199.8            244.1                   171.2              
-   la_limit                    >= 600 mV             1251                    853.9             1161             1045                    1200               
-   la_stage_gain               >= 14.5, <= 16 dB     15.14                   15.12             14.85            15.19                   15.52              
-   log_conformance_60db_range0 >= 60 dB              54 missed               62                52 missed        62                      54 missed          
-   log_conformance_60db_range1 >= 60 dB              58 missed               60                58 missed        58 missed               60                 
-   log_conformance_range0      >= 50 dB              54                      62                52               62                      54                 
-   log_conformance_range1      >= 50 dB              58                      60                58               58                      60                 
-   output_time_constant        <= 80 ns              63.87                   60.89             65.61            47.27                   79.77              
-   output_top                  >= 0.75, <= 1.15 V    0.9112                  0.8916            0.934            0.7314 missed           1.074              
-   pga_compression_range0      >= -6 dBV             -2.344                  0.4787            -2.374           -1.771                  -1.521             
-   pga_gain_range0             >= -15, <= -13 dB     -14.12                  -14.45            -14.35           -14.05                  -14.57             
-   pga_gain_range1             >= 5, <= 7 dB         4.955 missed            5.753             5.306            5.44                    5.714              
-   pga_gain_ratio              >= 19.3, <= 20.7 dB   19.07 missed            20.21             19.66            19.49                   20.28              
-   pga_gain_ratio_temperature  >= 19.3, <= 20.7 dB   19.07 missed at temp=85 20.21 at temp=-40 19.66 at temp=85 18.19 missed at temp=85 20.38 at temp=-40  
-   range_shift                 >= 19, <= 21 dB       19.23                   20.33             20.07            19.48                   20.48              
-   rect_knee                   <= 260 mV             222.4                   175.7             218.1            185.1                   212.3              
-   rect_step                   >= 5.5, <= 8.5 uA     6.883                   7.037             6.439            8.75 missed             5.694              
-   slope_range0                >= 7.5, <= 12.5 mV/dB 10.5                    9.906             10.27            10.33                   9.991              
-   slope_range1                >= 7.5, <= 12.5 mV/dB 10.46                   9.89              10.2             10.32                   9.959              
-   =========================== ===================== ======================= ================= ================ ======================= ===================
+   =========================== ===================== ================ ================= =================== ======================= ===================
+   Row                         Limit                 ss_85c_1v62      ff_n40c_1v98      ff_85c_1v62_high_rc ss_n40c_1v62_low_rc     ff_85c_1v98_high_rc
+   =========================== ===================== ================ ================= =================== ======================= ===================
+   bias_igm                    >= 7, <= 14.5 uA      11.97            7.908             8.654               11.08                   9.005              
+   bias_iref                   >= 9, <= 11.5 uA      10.04            9.957             8.244 missed        12.46 missed            8.255 missed       
+   bias_la_margin              >= 0.2, <= 0.42 V     0.3429           0.265             0.3296              0.2452                  0.3693             
+   bias_loop_phase_margin      >= 60 deg             69.44            66.51             72.56               65.08                   71.65              
+   bias_loop_unity_gain        >= 10, <= 35 MHz      23.62            31.66             17.46               36.77 missed            19.71              
+   bias_nodes_startup          <= 0.3 us             0.1811           0.1694            0.1955              0.189                   0.1665             
+   bias_off_current            <= 0.1 uA             0.00131          6.168e-05         0.06461             4.199e-05               0.0669             
+   bias_pga_margin             >= 0.38, <= 0.75 V    0.6453           0.7315            0.6846              0.6281                  0.7411             
+   bias_startup                <= 0.5 us             0.1107           0.1128            0.1228              0.1379                  0.1052             
+   la_bandwidth                >= 150 MHz            191              195.1             167.1               225.6                   169.5              
+   la_limit                    >= 600 mV             1220             786.6             1047                965.2                   1106               
+   la_stage_gain               >= 14.5, <= 16 dB     15.44            15.16             15.19               15.45                   15.6               
+   log_conformance_60db_range0 >= 60 dB              56 missed        62                56 missed           64                      62                 
+   log_conformance_60db_range1 >= 60 dB              62               62                62                  62                      62                 
+   log_conformance_range0      >= 50 dB              56               62                56                  64                      62                 
+   log_conformance_range1      >= 50 dB              62               62                62                  62                      62                 
+   output_time_constant        <= 80 ns              63.87            60.89             79.01               47.27                   79.77              
+   output_top                  >= 0.75, <= 1.15 V    0.9112           0.8916            1.055               0.7314 missed           1.074              
+   pga_compression_range0      >= -6 dBV             -2.563           1.058             -2.327              -1.664                  -0.8574            
+   pga_gain_range0             >= -15, <= -13 dB     -13.73           -14.13            -14.02              -13.93                  -13.99             
+   pga_gain_range1             >= 5, <= 7 dB         5.711            6.088             5.955               5.779                   6.227              
+   pga_gain_ratio              >= 19.3, <= 20.7 dB   19.44            20.21             19.97               19.71                   20.22              
+   pga_gain_ratio_temperature  >= 19.3, <= 20.7 dB   19.44 at temp=85 20.21 at temp=-40 20.16 at temp=-40   18.96 missed at temp=85 20.35 at temp=-40  
+   range_shift                 >= 19, <= 21 dB       19.86            20.26             20.24               19.79                   20.65              
+   rect_knee                   <= 260 mV             226              178.7             217.2               188.1                   216                
+   rect_step                   >= 5.5, <= 8.5 uA     6.862            7.018             5.658               8.724 missed            5.677              
+   slope_range0                >= 7.5, <= 12.5 mV/dB 10.37            9.781             9.943               10.11                   9.901              
+   slope_range1                >= 7.5, <= 12.5 mV/dB 10.29            9.772             9.894               10.1                    9.827              
+   span_margin_range0          >= 55 dB              56               62                56                  64                      62                 
+   span_margin_range1          >= 55 dB              62               62                62                  62                      62                 
+   =========================== ===================== ================ ================= =================== ======================= ===================
 
-Every locked row holds at every crossing. The range 0 span is 52 to 62 dB and the range shift 19.23 to
-20.48 dB, against 19.03 dB at ss, 85 °C, 1.62 V in the first cut. The misses are rows of the project's own,
-and none is mended yet. They are listed here.
+Every locked row holds at every crossing. The range 0 span with the noise counted is 56 to 64 dB and the
+range 1 span 62 dB, so the own span rows of 55 dB hold at each crossing. The range shift lies within 19.79
+to 20.65 dB. The misses are rows of the project's own, and none is mended yet. They are listed here.
 
-- ``pga_gain_ratio`` and ``pga_gain_range1`` at ss, 85 °C, 1.62 V with typical resistors, 19.07 dB and
-  4.95 dB, from the tail output resistance at 85 °C (1.19). The temperature row gives 18.19 dB at ss,
-  85 °C with low resistors, a case outside every corner of the specification.
-- ``bias_iref`` at the low and high resistor cases, 12.46 µA and 8.26 µA. I_REF is VREF over a
+- ``log_conformance_60db_range0`` at ss and ff, 85 °C, 1.62 V, 56 dB, as at the sign-off corner
+  ff_85c_1v62.
+- ``pga_gain_ratio_temperature`` at ss, -40 °C, 1.62 V with low resistors, 18.96 dB at 85 °C, a case
+  outside every corner of the specification.
+- ``bias_iref`` at the low and high resistor cases, 12.46 µA and 8.24 µA. I_REF is VREF over a
   res_high_po resistor by design, and its row was set for the sign-off corners.
 - ``bias_loop_unity_gain`` at ss, -40 °C with low resistors, 36.8 MHz against 35 MHz, with 65.1° of
   phase margin.
-- ``output_top`` and ``rect_step`` at ss, -40 °C with low resistors, 0.731 V and 8.75 µA, from the larger
+- ``output_top`` and ``rect_step`` at ss, -40 °C with low resistors, 0.731 V and 8.72 µA, from the larger
   I_REF there.
-
 
 2.7 Detector model
 ------------------

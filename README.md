@@ -62,10 +62,9 @@ where the row has both.
 
 `signoff run signoff/pawl_core.toml` signs off the drawn core alone at the four corners: DRC clean in
 KLayout and Magic, LVS matched, capacitance extracted, its cascade gain row met and its planted layout
-fault caught. The model rows miss, because the model does not yet follow the lower PGA loads and the band
-edge after the four LA stages, and they stand in `signoff/pending`, which CI prints, so the verdict of
-`signoff/pawl.toml` is SIGNOFF OPEN. The 20 MHz stretch row gates nothing, and its figure is the price of
-the band edge that met the noise rows. The datasheet in `doc/datasheet.rst` describes the design, and
+fault caught. The pending list `signoff/pending`, which CI prints, is empty, so every failure fails CI.
+The 20 MHz stretch row gates nothing, and its figure is the price of the band edge that met the noise
+rows. The datasheet in `doc/datasheet.rst` describes the design, and
 `doc/design_notes.rst` holds the noise, band, crossing, model and seeded-transient records. Where the
 datasheet's corner tables predate the band edge, its section 4.1 says so.
 
