@@ -156,9 +156,9 @@ following table, from the sequencer bench and the wakeup bench at tt_27c_1v80.
 
 RANGE passes two synchronising flip-flops. The synchronised bit drives RANGE_Q to the PGA, clears VALID and
 restarts the hold in the same cycle, so VALID falls on the third CLK edge after a RANGE edge (62.5 ns to
-94 ns). VALID rises again 22 + COUNT + 18 cycles later. The range_change bench measured VALID falling 68 ns
-after the RANGE edge, the output settled within 1 dB 1.15 µs after the edge and VALID back 1.32 µs after
-it, at tt_27c_1v80 and COUNT 0.
+94 ns). VALID rises again 22 + COUNT + 18 cycles later. In the CI run of commit c4967ca the range_change
+bench measured VALID falling 68 ns after the RANGE edge, the output settled within 1 dB 1.08 µs after the
+edge and VALID back 1.32 µs after it, at tt_27c_1v80 and COUNT 0, on the extracted core.
 
 3.3 Power-down
 --------------
@@ -173,198 +173,271 @@ may keep running, because no flip-flop sees it.
 4.1 Figures at the sign-off corners
 -----------------------------------
 
-The tables of this section were written for the three-corner build before the lower PGA loads, the band
-edge after the LA stages and the new input coupling. The figures of the present build at the four corners,
-ff_85c_1v62 included, are those of the README's results table and of the design notes, section 2.3, from
-the CI run of that build. The figures below come from one run of ``signoff run signoff/pawl.toml``, the run
-that CI made then, unless the Run column names another. Whole-circuit figures are simulated with the drawn core extracted with
-capacitance and the other blocks from their schematics, with junction areas and estimated wire loads
-(view "extracted"). Block figures come from block benches on the schematic (view "schematic"). The model
-rows hold the Verilog-A model against the extracted transistor sweep (view "model"), and the sequencer
-rows come from its RTL and its routed netlist (view "routed"). The input level is the rms of the
-differential open-circuit voltage of the 200 ohm source, at 10 MHz unless stated. Slope, span and range
-shift are taken from the least-squares line of the longest run of 2 dB sweep points that stays within
-±1 dB of its own line. The input noise is an estimate from .noise, counted as power in the span, slope and
-range shift before the line is fitted. Each cell gives the figure and, in brackets, its margin to the
-limit, negative where the limit is missed. Rows marked "own" are the project's own limits, and the
-stretch row gates nothing.
+The figures of this section come from the CI run of commit c4967ca, one run of
+``signoff run signoff/pawl.toml`` on a clean clone at the four sign-off corners tt_27c_1v80, ss_n40c_1v62,
+ff_85c_1v98 and ff_85c_1v62. That run ended in SIGNOFF PASS with 53 of 53 spec items and 3 of 3 planted
+faults. Whole-circuit figures are simulated with the drawn core extracted with capacitance and the other
+blocks from their schematics, with junction areas and estimated wire loads (view "extracted"). The sign-off
+report words every analog row as met on the schematic, but the run folders of these benches hold the core
+as extracted by Magic. Block figures come from block benches on the schematic (view "schematic"). The
+model rows hold the Verilog-A model against the extracted transistor sweep (view "model"), and the
+sequencer rows come from its RTL and its routed netlist (view "routed").
+
+The input level is the rms of the differential open-circuit voltage of the 200 ohm source, at 10 MHz
+unless stated. Slope, span and range shift are taken from the least-squares line of the longest run of
+2 dB sweep points that stays within ±1 dB of its own line. The input noise is an estimate from .noise,
+counted as power in the span, slope and range shift before the line is fitted. Each cell gives the figure
+and, in brackets, its margin to the nearer limit, negative where the limit is missed. Rows marked "own"
+hold the project's own limits, and rows marked "stretch" gate nothing. The figures are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 11 11 10 10 10
+   :widths: 29 12 10 13 13 13 13
 
    * - Figure
      - Limit
      - View
-     - Run
      - tt_27c_1v80
      - ss_n40c_1v62
      - ff_85c_1v98
-   * - Span with the noise, range 0 (dB)
-     - ≥ 50
-     - extracted
-     - sign-off
-     - 60 (10)
-     - 62 (12)
-     - 58 (8)
-   * - Span with the noise, range 1 (dB)
-     - ≥ 50
-     - extracted
-     - sign-off
-     - 60 (10)
-     - 60 (10)
-     - 58 (8)
-   * - Span without the noise, range 0 / range 1 (dB)
-     - none
-     - extracted
-     - sign-off
-     - 74 / 72
-     - 76 / 70
-     - 68 / 72
-   * - Slope, range 0 (mV/dB)
-     - 7.5 to 12.5
-     - extracted
-     - sign-off
-     - 10.30 (2.20)
-     - 9.97 (2.47)
-     - 10.57 (1.93)
-   * - Slope, range 1 (mV/dB)
-     - 7.5 to 12.5
-     - extracted
-     - sign-off
-     - 10.19 (2.31)
-     - 9.92 (2.42)
-     - 10.39 (2.11)
-   * - Range shift (dB)
-     - 19 to 21
-     - extracted
-     - sign-off
-     - 20.59 (0.41)
-     - 20.35 (0.65)
-     - 20.64 (0.36)
+     - ff_85c_1v62
    * - Level error after VALID, -50, -30 and -10 dBV (dB)
      - ≤ 1
      - extracted
-     - sign-off
-     - 0.63 (0.37)
-     - 0.76 (0.24)
-     - 0.24 (0.76)
+     - 0.77 (0.23)
+     - 0.89 (0.11)
+     - 0.40 (0.60)
+     - 0.18 (0.82)
+   * - Span with the noise, range 0 (dB)
+     - ≥ 50
+     - extracted
+     - 62 (12)
+     - 64 (14)
+     - 60 (10)
+     - 56 (6)
+   * - Span with the noise, range 1 (dB)
+     - ≥ 50
+     - extracted
+     - 62 (12)
+     - 62 (12)
+     - 60 (10)
+     - 62 (12)
+   * - Span with the noise, range 0 (dB)
+     - ≥ 55, own
+     - extracted
+     - 62 (7)
+     - 64 (9)
+     - 60 (5)
+     - 56 (1)
+   * - Span with the noise, range 1 (dB)
+     - ≥ 55, own
+     - extracted
+     - 62 (7)
+     - 62 (7)
+     - 60 (5)
+     - 62 (7)
+   * - Span with the noise, range 0 / range 1 (dB)
+     - ≥ 60 at tt, stretch
+     - extracted
+     - 62 / 62 (2)
+     - not judged
+     - not judged
+     - not judged
+   * - Span without the noise, range 0 / range 1 (dB)
+     - none
+     - extracted
+     - 74 / 70
+     - 74 / 68
+     - 72 / 72
+     - 64 / 70
+   * - Slope, range 0 (mV/dB)
+     - 7.5 to 12.5
+     - extracted
+     - 10.08 (2.42)
+     - 9.78 (2.28)
+     - 10.31 (2.19)
+     - 10.31 (2.19)
+   * - Slope, range 1 (mV/dB)
+     - 7.5 to 12.5
+     - extracted
+     - 10.03 (2.47)
+     - 9.79 (2.29)
+     - 10.20 (2.30)
+     - 10.24 (2.26)
+   * - Range shift (dB)
+     - 19 to 21
+     - extracted
+     - 20.30 (0.70)
+     - 20.05 (0.95)
+     - 20.36 (0.64)
+     - 19.78 (0.78)
    * - Wake-up to 1 dB, COUNT 0 / 15 (µs)
      - ≤ 2
      - extracted
-     - sign-off
-     - 1.12 / 1.59 (0.41)
-     - 1.10 / 1.69 (0.31)
-     - 1.07 / 1.51 (0.49)
+     - 1.05 / 1.53 (0.47)
+     - 1.11 / 1.58 (0.42)
+     - 1.00 / 1.47 (0.53)
+     - 1.00 / 1.47 (0.53)
    * - EN to VALID, COUNT 0 / 15 (µs)
      - ≤ 2
      - extracted
-     - sign-off
      - 1.31 / 1.77 (0.23)
      - 1.31 / 1.77 (0.23)
      - 1.31 / 1.77 (0.23)
-   * - VALID less wake-up, worst over both ranges and three levels (µs)
+     - 1.31 / 1.77 (0.23)
+   * - VALID less wake-up, worst over both ranges, COUNT 0 and 15 and three window positions (µs)
+     - ≥ 0.15, own
+     - extracted
+     - 0.24 (0.09)
+     - 0.19 (0.04)
+     - 0.28 (0.13)
+     - 0.28 (0.13)
+   * - VALID less settling after a RANGE change (µs)
      - ≥ 0, own
      - extracted
-     - sign-off
-     - 0.18 (0.18)
-     - 0.09 (0.09)
-     - 0.21 (0.21)
+     - 0.23 (0.23)
+     - 0.20 (0.20)
+     - 0.30 (0.30)
+     - 0.30 (0.30)
+   * - RANGE edge to VALID falling (ns)
+     - ≤ 100, own
+     - extracted
+     - 67.7 (32.3)
+     - 67.6 (32.4)
+     - 68.1 (31.9)
+     - 67.6 (32.4)
    * - Power-down current (µA)
      - ≤ 2
      - extracted
-     - sign-off
      - 0.30 (1.70)
      - 0.26 (1.74)
      - 0.47 (1.53)
+     - 0.40 (1.60)
    * - Active power at the top of range 0 (mW)
      - ≤ 5.2 at tt
      - extracted
-     - sign-off; power bench alone at ss and ff
-     - 3.99 (1.21)
-     - 2.75
-     - 5.75
+     - 4.00 (1.20)
+     - not in this run
+     - not in this run
+     - not in this run
    * - Equivalent input noise, range 0 (µV)
      - ≤ 700, own
      - extracted
-     - sign-off
-     - 854 (-154)
-     - 756 (-56)
-     - 934 (-234)
+     - 603 (97)
+     - 541 (159)
+     - 660 (40)
+     - 655 (45)
    * - Equivalent input noise, range 1 (µV)
      - ≤ 100, own
      - extracted
-     - sign-off
-     - 91.0 (9.0)
-     - 79.0 (21.0)
-     - 103.0 (-3.0)
+     - 59.5 (40.5)
+     - 52.1 (47.9)
+     - 67.1 (32.9)
+     - 68.9 (31.1)
    * - Bias loop phase margin (°)
      - ≥ 60
      - schematic
-     - sign-off
      - 68.3 (8.3)
      - 67.6 (7.6)
      - 69.8 (9.8)
+     - 71.2 (11.2)
    * - Bias start-up to 1 % (µs)
      - ≤ 0.5
      - schematic
-     - sign-off
      - 0.11 (0.39)
      - 0.20 (0.30)
      - 0.09 (0.41)
+     - 0.10 (0.40)
    * - 20 MHz against 2 MHz response, range 0 (dB)
      - ≤ 1, stretch
      - extracted
-     - sign-off
-     - 1.86 (-0.86)
-     - 2.98 (-1.98)
-     - 1.03 (-0.03)
+     - 3.38 (-2.38)
+     - 5.58 (-4.58)
+     - 1.97 (-0.97)
+     - 2.14 (-1.14)
    * - Model agreement, worst level (dB)
      - ≤ 1
      - model
-     - sign-off
-     - 0.29 (0.71)
-     - 0.75 (0.25)
-     - 0.41 (0.59)
+     - 0.61 (0.39)
+     - 0.83 (0.17)
+     - 0.37 (0.63)
+     - 0.63 (0.37)
+   * - Model slope, range 0 (mV/dB)
+     - 7.5 to 12.5, own
+     - model
+     - 10.04 (2.46)
+     - 9.77 (2.27)
+     - 10.29 (2.21)
+     - 10.34 (2.16)
+   * - Model slope, range 1 (mV/dB)
+     - 7.5 to 12.5, own
+     - model
+     - 9.99 (2.49)
+     - 9.74 (2.24)
+     - 10.11 (2.39)
+     - 10.20 (2.30)
    * - Model slope difference, either range (%)
      - ≤ 5, own
      - model
-     - sign-off
-     - 0.56 (4.44)
-     - 0.27 (4.73)
-     - 0.85 (4.15)
+     - 0.42 (4.58)
+     - 0.58 (4.42)
+     - 0.88 (4.12)
+     - 0.42 (4.58)
    * - Model intercept difference, either range (dB)
      - ≤ 1, own
      - model
-     - sign-off
-     - 0.45 (0.55)
-     - 0.63 (0.37)
-     - 0.49 (0.51)
+     - 0.11 (0.89)
+     - 0.33 (0.67)
+     - 0.64 (0.36)
+     - 0.30 (0.70)
+   * - Model ripple over transistor ripple, worst range
+     - 0.5 to 2, own
+     - model
+     - 0.765 (0.265)
+     - 0.791 (0.291)
+     - 0.759 (0.259)
+     - 0.734 (0.234)
+   * - Model settling over transistor settling, worst range
+     - 0.5 to 2, own
+     - model
+     - 1.037 (0.537)
+     - 1.023 (0.523)
+     - 1.045 (0.545)
+     - 1.033 (0.533)
    * - Sequencer bench failures, unknowns after reset
      - 0, 0
      - routed
-     - sign-off
      - 0, 0
+     - no corner
      - no corner
      - no corner
    * - Sequencer route violations, setup and hold slack (ns)
      - 0, ≥ 0, ≥ 0
      - routed
-     - sign-off
-     - 0, 22.34, 0.148 at ss 100 °C 1.60 V and ff -40 °C 1.95 V with a 5 % derate
-     -
-     -
+     - 0, 22.54, 0.143
+     - no corner
+     - no corner
+     - no corner
 
-Active power is the supply power at the top of range 0. The specification sets its limit at typical only,
-and the constant-gm currents are 34 % above typical at ff and 1.98 V. The wakeup levels lie at -50, -30
-and -10 dBV on range 0 and -68, -48 and -28 dBV on range 1, at least 10 dB above each range's noise floor
-at every corner.
+The whole-circuit level error is judged at tt_27c_1v80 twice, once alone and once with the other corners,
+and both rows read the same run. The stretch span of 60 dB is judged at tt_27c_1v80 only. The
+specification sets active power at typical only, so the run has no transistor figure for it at the other
+corners. At ff_85c_1v98 the constant-gm currents are 33 % above typical. The flow times the routed
+sequencer at its own corners, ss 100 °C 1.60 V and ff -40 °C 1.95 V with a 5 % derate, so its slacks
+are the worst over those two and are listed under tt_27c_1v80.
+
+The wakeup cases place the input at the bottom, middle and top of each range's window, at -50, -30 and
+-10 dBV on range 0 and -68, -48 and -28 dBV on range 1. The bottom lies at least 10 dB above each range's
+noise floor at every corner. The wake-up and EN to VALID rows use the middle of range 0.
 
 4.2 Mismatch
 ------------
 
-The conformance bench runs ten fixed-seed mismatch samples at tt_27c_1v80 in the sign-off run. The spread
-of its figures over the samples, with the noise counted, is given in the following table, written by
+The conformance bench runs ten fixed-seed mismatch samples at tt_27c_1v80 in the CI run of commit
+c4967ca, for the rows ``log_conformance_range0_mismatch`` and ``log_conformance_range1_mismatch``. Every
+sample keeps 62 dB or more on range 0 and 60 dB or more on range 1 with the noise counted, against the
+limit of 50 dB. The spread of its figures over the samples is given in the following table, written by
 ``scripts/datasheet_figures.py`` from that run.
 
 .. list-table::
@@ -377,48 +450,54 @@ of its figures over the samples, with the noise counted, is given in the followi
      - Greatest
      - Sigma
    * - Span with the noise, range 0 (dB)
-     - 58.00
-     - 60.00
      - 62.00
-     - 1.33
+     - 63.60
+     - 66.00
+     - 1.26
    * - Span with the noise, range 1 (dB)
-     - 58.00
-     - 60.60
-     - 62.00
-     - 1.35
+     - 60.00
+     - 62.80
+     - 66.00
+     - 1.69
    * - Slope, range 0 (mV/dB)
-     - 9.50
-     - 10.12
-     - 10.75
-     - 0.41
+     - 9.41
+     - 9.98
+     - 10.55
+     - 0.39
    * - Slope, range 1 (mV/dB)
-     - 9.39
-     - 9.99
-     - 10.64
-     - 0.42
+     - 9.35
+     - 9.94
+     - 10.55
+     - 0.39
    * - Intercept, range 0 (dBV)
-     - -99.67
-     - -94.31
-     - -89.10
-     - 3.32
+     - -100.56
+     - -95.50
+     - -91.45
+     - 3.30
    * - Intercept, range 1 (dBV)
-     - -120.25
-     - -114.95
-     - -109.48
-     - 3.40
+     - -120.96
+     - -115.69
+     - -111.37
+     - 3.32
    * - Range shift (dB)
-     - 20.38
-     - 20.64
-     - 20.98
-     - 0.22
+     - 19.91
+     - 20.19
+     - 20.42
+     - 0.18
+
+The equivalent input noise of the samples lies between 598 and 609 µV on range 0 and between 58.7 and
+60.8 µV on range 1. A separate run of the conformance bench in ten samples at ff_85c_1v62, outside CI and
+on the same circuits, kept 54 to 58 dB on range 0 and 60 to 64 dB on range 1. Design notes 2.10 give its
+figures.
 
 4.3 Crossing corners
 --------------------
 
-Each block bench and the conformance bench ran once at five crossing corners, without mismatch samples,
-in ``make crossings``. The locked whole-circuit figures there are given in the following table. The ss
-and ff corners use typical resistors and capacitors unless named. The design notes give every row of that
-run, with the misses of the project's own block rows.
+Each block bench and the conformance bench ran once at five crossing corners on this build, without
+mismatch samples, in ``make crossings``, with the core extracted. The ss and ff corners use typical
+resistors and capacitors unless named. The ff, 85 °C, 1.62 V crossing runs with high resistors and
+capacitors, because the sign-off corner ff_85c_1v62 covers the low ones. The whole-circuit figures there
+are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -427,90 +506,207 @@ run, with the misses of the project's own block rows.
    * - Figure
      - ss 85 °C 1.62 V
      - ff -40 °C 1.98 V
-     - ff 85 °C 1.62 V
+     - ff 85 °C 1.62 V, high R and C
      - ss -40 °C 1.62 V, low R and C
      - ff 85 °C 1.98 V, high R and C
    * - Span with the noise, range 0 / range 1 (dB)
-     - 54 / 58
-     - 62 / 60
-     - 52 / 58
-     - 62 / 58
-     - 54 / 60
+     - 56 / 62
+     - 62 / 62
+     - 56 / 62
+     - 64 / 62
+     - 62 / 62
    * - Slope, range 0 / range 1 (mV/dB)
-     - 10.50 / 10.46
-     - 9.91 / 9.89
-     - 10.27 / 10.20
-     - 10.33 / 10.32
-     - 9.99 / 9.96
+     - 10.37 / 10.29
+     - 9.78 / 9.77
+     - 9.94 / 9.89
+     - 10.11 / 10.10
+     - 9.90 / 9.83
    * - Range shift (dB)
-     - 19.23
-     - 20.33
-     - 20.07
-     - 19.48
-     - 20.48
+     - 19.86
+     - 20.26
+     - 20.24
+     - 19.79
+     - 20.65
+
+Every locked row holds at every crossing, and the own span rows of 55 dB hold too. The range 0 stretch
+span of 60 dB is missed at both 85 °C, 1.62 V crossings with 56 dB, as at ff_85c_1v62. Five of the
+project's own block rows miss at the crossing of ss, -40 °C with low resistors and capacitors, and the
+I_REF row also misses at the two crossings with high ones. Design notes 2.6 give every row of that run.
 
 4.4 Response against frequency
 ------------------------------
 
-The 20 MHz response of range 0 lies 1.03 to 2.98 dB from the 2 MHz response over the sweep, against the
-stretch target of 1 dB. The two 1 pF capacitors across the PGA output that set the noise bandwidth cause
-it, and the design notes record both figures. The model records of 5.2 give the response from 1 to 30 MHz.
+The 20 MHz response of range 0 lies 1.97 to 5.58 dB from the 2 MHz response over the four corners, 3.38
+dB at tt_27c_1v80, against the stretch target of 1 dB (CI run of commit c4967ca, extracted). The band-edge
+capacitors across each LA output cause it. They set the noise bandwidth that meets both noise rows, and
+design notes 2.4 record the trade. In the same run the noise bench gives 3.05, 4.54, 1.81 and 1.79 dB less
+range 0 gain at 20 MHz than at 2 MHz at tt_27c_1v80, ss_n40c_1v62, ff_85c_1v98 and ff_85c_1v62. The model
+records of 5.2 give the response from 1 to 30 MHz.
 
 4.5 Block figures
 -----------------
 
-The block figures that the model takes its parameters from are given in the following table, from the
-block benches on the schematic, with their bias from pawl_bias and pawl_cmref.
+The block benches check each block on its schematic, with its bias from pawl_bias and pawl_cmref, and the
+model takes its PGA, LA, rectifier and output parameters from the same benches. Their figures in the CI
+run of commit c4967ca are given in the following table, with the margin to the nearer limit in brackets.
+Every row is the project's own. The cascade gain comes from ``signoff run signoff/pawl_core.toml`` in the
+same CI run, on the extracted core alone with 10 µA bias branches, which ended in SIGNOFF PASS at the four
+corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 27 12 13 13 13 13 9
 
    * - Figure
+     - Limit
      - tt_27c_1v80
      - ss_n40c_1v62
      - ff_85c_1v98
+     - ff_85c_1v62
      - Bench
-   * - PGA gain, range 0 / range 1 (dB)
-     - -14.30 / 5.63
-     - -14.44 / 5.60
-     - -14.10 / 5.57
+   * - I_GM branch current (µA)
+     - 7 to 14.5
+     - 10.02 (3.02)
+     - 7.53 (0.53)
+     - 13.36 (1.14)
+     - 12.82 (1.68)
+     - bias
+   * - I_REF branch current (µA)
+     - 9 to 11.5
+     - 10.02 (1.02)
+     - 9.32 (0.32)
+     - 11.03 (0.47)
+     - 11.01 (0.49)
+     - bias
+   * - vb_la less the replica VGS (V)
+     - 0.20 to 0.42
+     - 0.310 (0.110)
+     - 0.228 (0.028)
+     - 0.397 (0.023)
+     - 0.352 (0.068)
+     - bias
+   * - vb_pga less the replica VGS (V)
+     - 0.38 to 0.75
+     - 0.714 (0.036)
+     - 0.654 (0.096)
+     - 0.737 (0.013)
+     - 0.662 (0.088)
+     - bias
+   * - Bias loop unity-gain frequency (MHz)
+     - 10 to 35
+     - 26.7 (8.3)
+     - 26.8 (8.2)
+     - 26.7 (8.3)
+     - 23.4 (11.6)
+     - stability
+   * - Bias nodes to 1 % after EN (µs)
+     - ≤ 0.3
+     - 0.170 (0.130)
+     - 0.277 (0.023)
+     - 0.128 (0.172)
+     - 0.148 (0.152)
+     - startup
+   * - pawl_bias current with EN low (nA)
+     - ≤ 100
+     - 0.26 (99.7)
+     - 0.042 (99.96)
+     - 66.9 (33.1)
+     - 64.6 (35.4)
+     - startup
+   * - PGA gain, range 0 (dB)
+     - -15 to -13
+     - -13.99 (0.99)
+     - -13.90 (0.90)
+     - -14.00 (1.00)
+     - -13.98 (0.98)
+     - pga
+   * - PGA gain, range 1 (dB)
+     - 5 to 7
+     - 5.99 (0.99)
+     - 6.23 (0.77)
+     - 5.75 (0.75)
+     - 5.42 (0.42)
+     - pga
+   * - PGA step, range 1 less range 0 (dB)
+     - 19.3 to 20.7
+     - 19.98 (0.68)
+     - 20.13 (0.57)
+     - 19.74 (0.44)
+     - 19.41 (0.11)
+     - pga
+   * - PGA step at -40 °C / 85 °C (dB)
+     - 19.3 to 20.7
+     - 20.14 / 19.83 (0.53)
+     - 20.13 / 19.74 (0.44)
+     - 20.02 / 19.74 (0.44)
+     - 19.80 / 19.41 (0.11)
      - pga
    * - PGA range 0 first 1 dB change (dBV)
-     - -0.89
-     - -0.95
-     - -1.99
+     - ≥ -6
+     - -0.50 (5.50)
+     - -0.46 (5.54)
+     - -1.67 (4.33)
+     - -2.79 (3.21)
      - pga
    * - LA stage gain (dB)
-     - 15.29
-     - 15.74
-     - 14.93
+     - 14.5 to 16
+     - 15.44 (0.56)
+     - 15.89 (0.11)
+     - 15.11 (0.61)
+     - 14.67 (0.17)
      - la
    * - LA bandwidth (MHz)
-     - 203
-     - 177
-     - 236
+     - ≥ 150
+     - 193 (43)
+     - 168 (18)
+     - 227 (77)
+     - 225 (75)
      - la
-   * - Rectifier step (µA) and knee (mV peak), weight 1
-     - 6.98, 197
-     - 6.59, 176
-     - 7.55, 223
+   * - LA output at 0.5 V peak input (mV peak)
+     - ≥ 600
+     - 1049 (449)
+     - 885 (285)
+     - 1224 (624)
+     - 1134 (534)
+     - la
+   * - Rectifier step, weight 1 (µA)
+     - 5.5 to 8.5
+     - 6.96 (1.46)
+     - 6.57 (1.07)
+     - 7.52 (0.98)
+     - 7.49 (1.01)
+     - rect
+   * - Rectifier knee (mV peak)
+     - ≤ 260
+     - 200 (60)
+     - 179 (81)
+     - 227 (33)
+     - 228 (32)
      - rect
    * - Output time constant (ns)
-     - 62.4
-     - 71.5
-     - 52.9
+     - ≤ 80
+     - 62.4 (17.6)
+     - 71.5 (8.5)
+     - 52.9 (27.1)
+     - 52.9 (27.1)
      - out
-   * - I_GM and I_REF branch currents (µA)
-     - 10.02, 10.02
-     - 7.53, 9.32
-     - 13.36, 11.03
-     - bias
-   * - Cascade gain of the core alone, 10 µA bias (dB)
-     - 59.9
-     - 67.1
-     - 53.3
-     - core, extracted
+   * - VOUT at 45 µA of isum (V)
+     - 0.75 to 1.15
+     - 0.900 (0.150)
+     - 0.964 (0.186)
+     - 0.812 (0.062)
+     - 0.801 (0.051)
+     - out
+   * - Cascade gain of the core alone, extracted (dB)
+     - 52 to 70
+     - 59.75 (7.75)
+     - 67.18 (2.82)
+     - 52.94 (0.94)
+     - 52.46 (0.46)
+     - core
+
+The PGA step at -40 °C and 85 °C is run on each process corner at its own supply, so at ss_n40c_1v62 the
+-40 °C case and at the two ff corners the 85 °C case are the corner itself.
 
 5. Detector model
 =================
@@ -538,31 +734,78 @@ input noise from the noise bench. Design notes 2.7 list every parameter at the f
 ----------------------------------
 
 The model bench runs the model's sweep and the transistor sweep with the same plan and counts each one's
-input noise. Over every level of both ranges the model follows the transistors within 0.29 dB at tt,
-0.75 dB at ss and 0.41 dB at ff, against the limit of 1 dB. At ss every level reads about 0.4 dB low. The
-error plot of section 7 shows both sweeps.
+input noise. In the CI run of commit c4967ca the model followed the extracted transistors over every
+level of both ranges within 0.61 dB at tt_27c_1v80, 0.83 dB at ss_n40c_1v62, 0.37 dB at ff_85c_1v98 and
+0.63 dB at ff_85c_1v62, against the limit of 1 dB. The largest difference lies at -10 dBV, the top of the
+range 1 sweep, at the first three corners and at +4 dBV, the top of range 0, at ff_85c_1v62, with the
+model reading low at each. Its figures at each corner are given in the following table, model first and
+transistors second, with the noise counted.
 
-The model runs the long records that CI does not. In ``make model-records`` its span with the noise
-counted, at 0.5 dB steps, was 59 to 63.5 dB on range 0 and 60.5 to 61.5 dB on range 1 at the three
-sign-off corners and at tt from -40 °C to 85 °C at 1.62 V and 1.98 V, except 51.5 dB on range 0 at tt,
-85 °C and 1.62 V. The slopes were 9.95 to 10.65 mV/dB. Its response at 20 MHz lay 1.5 to 2.7 dB below
-10 MHz, and at 30 MHz 2.4 to 4.7 dB below. The 1 MHz and 30 MHz figures extrapolate band edges that were
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure, model / transistors
+     - tt_27c_1v80
+     - ss_n40c_1v62
+     - ff_85c_1v98
+     - ff_85c_1v62
+   * - Span with the noise, range 0 / range 1 (dB)
+     - 62 / 60, 62 / 62
+     - 62 / 62, 64 / 62
+     - 60 / 62, 60 / 60
+     - 54 / 62, 56 / 62
+   * - Slope, range 0 (mV/dB)
+     - 10.04 / 10.08
+     - 9.77 / 9.78
+     - 10.29 / 10.31
+     - 10.34 / 10.31
+   * - Slope, range 1 (mV/dB)
+     - 9.99 / 10.03
+     - 9.74 / 9.79
+     - 10.11 / 10.20
+     - 10.20 / 10.24
+   * - Intercept, range 0 (dBV)
+     - -94.62 / -94.51
+     - -96.62 / -96.95
+     - -91.94 / -91.76
+     - -89.35 / -89.50
+   * - Intercept, range 1 (dBV)
+     - -114.87 / -114.81
+     - -116.94 / -117.00
+     - -112.76 / -112.12
+     - -109.58 / -109.28
+   * - Agreement, worst level (dB)
+     - 0.61 at -10 dBV, range 1
+     - 0.83 at -10 dBV, range 1
+     - 0.37 at -10 dBV, range 1
+     - 0.63 at +4 dBV, range 0
+
+The span of the model on range 0 at ff_85c_1v62 is 54 dB, 2 dB under the transistors and under the 55 dB
+of the own span rows, which judge only the transistors. The error plot of section 7 shows both sweeps.
+
+The model runs the long records that CI does not. In ``make model-records`` on this build, at the four
+sign-off corners and at tt from -40 °C to 85 °C with 1.62 V and 1.98 V, its span with the noise counted,
+at 0.5 dB steps, was 62 to 64.5 dB on range 0 and 62 to 63.5 dB on range 1, except 55 dB on range 0 at
+ff_85c_1v62. The slopes were 9.74 to 10.33 mV/dB. Its response at 20 MHz lay 1.53 to 3.53 dB below
+10 MHz, and at 30 MHz 3.77 to 8.97 dB below. The 1 MHz and 30 MHz figures extrapolate band edges that were
 fitted at 2, 10 and 20 MHz. Design notes 2.8 give the whole table.
 
 6. Sequencer
 ============
 
 The sequencer is synthesised and routed by the stock OpenROAD flow on sky130hd with ``make flow``. The AND
-clock gate is kept as instantiated. The routed netlist has no route or antenna violation, a worst setup
-slack of 22.34 ns at ss 100 °C 1.60 V and a worst hold slack of 0.148 ns at ff -40 °C 1.95 V, each with a
-5 % derate. The self-checking bench runs on the RTL and on the routed netlist with the kit's functional
-cell models and found no failure and no unknown output after reset.
+clock gate is kept as instantiated. In the CI run of commit c4967ca the routed netlist had no route
+violation, a worst setup slack of 22.54 ns and a worst hold slack of 0.143 ns over ss 100 °C 1.60 V
+and ff -40 °C 1.95 V, each with a 5 % derate. The self-checking bench runs on the RTL and on the routed
+netlist with the kit's functional cell models and found no failure and no unknown output after reset.
 
 7. Typical curves
 =================
 
 The plots below were drawn by ``scripts/datasheet_figures.py`` (``make datasheet-figures``) from the run
-folders of the sign-off run of section 4.1. The first gives the error of each range against its own
+folders of the CI run of commit c4967ca, the run of section 4.1. They show tt_27c_1v80, ss_n40c_1v62 and
+ff_85c_1v98, and ff_85c_1v62 is not drawn. The first gives the error of each range against its own
 best-fit line at each corner, for the extracted transistors and for the model, with the noise counted.
 
 .. image:: figures/model_error.png
@@ -590,15 +833,15 @@ The drawn core is shown below, rendered from the GDS by ``scripts/layout_png.py`
 ============================
 
 Transient simulation has no device noise. The input noise in every span, slope and range shift is an
-estimate from .noise, counted as power, and a seeded noisy transient at tt, outside CI, gave a range 0
-span 2 dB shorter than that estimate. The equivalent input noise is over its own target of 700 µV on
-range 0 at every corner and of 100 µV on range 1 at ff, although the spans with the noise counted hold.
+estimate from .noise, counted as power. Seeded noisy transients at tt_27c_1v80 and ff_85c_1v62, outside
+CI, gave spans 4 to 10 dB shorter than that estimate, which reach the specification's 50 dB but not the
+55 dB of the own span rows (design notes 2.5).
 Only the limiting cascade is drawn. The PGA, bias, cmref and output blocks are schematics with estimated
 wire loads, and the sequencer is simulated as kit-cell transistors in the power-down bench and through
 d_cosim elsewhere.
 
-The following were not run. Mismatch runs only at tt_27c_1v80, on the conformance bench. The crossing
-corners ran without mismatch and outside CI. The model's agreement is checked only at 10 MHz, so its 1 to
-30 MHz records are model figures with no transistor sweep beside them, and the 50 ns lag of its range 0
-expansion is unchecked below 10 MHz. The active power has a transistor figure at ss and ff only from the
-power bench run alone. Nothing was measured on silicon.
+The following were not run. Mismatch runs in CI only at tt_27c_1v80, on the conformance bench, and once
+outside CI at ff_85c_1v62. The crossing corners ran without mismatch and outside CI. The model's agreement
+is checked only at 10 MHz, so its 1 to 30 MHz records are model figures with no transistor sweep beside
+them, and the 50 ns lag of its range 0 expansion is unchecked below 10 MHz. The active power has a
+transistor figure only at tt_27c_1v80. Nothing was measured on silicon.

@@ -504,7 +504,7 @@ step the model read 0.4 to 0.9 dB high over the upper two thirds of both ranges 
 one low-pass pole after each limiting stage, fitted with the input high-pass to the noise bench's gains at
 2, 10 and 20 MHz, and the stage gains measured through the poles are scaled back by the pole's loss at
 10 MHz. The input noise now passes the poles too, so its density is set from the noise bandwidth of four
-equal poles and the high-pass, referred to 10 MHz, and the model's .noise figure lies within 2 % of the
+equal poles and the high-pass, referred to 10 MHz, and the model's .noise figure lies within 2.2 % of the
 transistors' at every corner.
 
 The third cause was the PGA law. It was fitted to the gain change at 0 and +3 dBV, and at ff_85c_1v62 the
@@ -790,104 +790,195 @@ poles (1.34).
 
 The model bench runs the pga, la, rect, out and noise decks through the corner's header and netlist, fits
 the parameters, and runs the model's sweep and the transistor sweep of ``benches/conformance.sp`` with the
-same plan. The parameters it took in the runs of 1.22 attempt 5 (``signoff sim signoff/pawl.toml model
---samples 0``, core extracted) are given in the following table.
+same plan. The parameters it took in the CI run of commit c4967ca (``signoff run signoff/pawl.toml``, core
+extracted), as printed in the model bench's log at each corner, are given in the following table. The
+names are those of the model. Four more keep their defaults. The range 0 expansion lag ``pga_tau`` is
+50 ns, the last rectifier's weight ``rect_weight`` is 1.2, ``band_frequency`` is 10 MHz and ``isum_zero``
+is 10 µA.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 18 18 16
+   :widths: 30 15 15 15 15 10
 
    * - Parameter
      - tt_27c_1v80
      - ss_n40c_1v62
      - ff_85c_1v98
+     - ff_85c_1v62
      - Source
-   * - PGA gain, range 0 / range 1
-     - 0.1722 / 1.706
-     - 0.1710 / 1.716
-     - 0.1741 / 1.676
+   * - pga_gain0 / pga_gain1
+     - 0.1765 / 1.763
+     - 0.1800 / 1.830
+     - 0.1744 / 1.695
+     - 0.1745 / 1.632
      - noise .ac
-   * - PGA expansion voltage (V), power, share of the instantaneous part
-     - 2.071, 4.47, 0.61
-     - 2.248, 3.65, 0.64
-     - 1.986, 3.54, 0.51
+   * - pga_expansion (V), pga_power, pga_mix
+     - 2.116, 4.68, 0.731
+     - 2.193, 4.56, 0.795
+     - 2.044, 3.96, 0.626
+     - 1.521, 4.86, 0.708
+     - pga, rect
+   * - pga_norm, pga_sign
+     - 0.595, 1
+     - 0.600, 1
+     - 0.627, 1
+     - 0.588, 1
      - pga
-   * - PGA limit at the LA1 input (V)
-     - 0.683
-     - 0.595
-     - 0.771
-     - pga
-   * - LA gain, LA4 gain
-     - 5.682, 6.042
-     - 5.893, 6.235
-     - 5.492, 5.878
+   * - pga_limit (V), pga_shape
+     - 0.581, 6
+     - 0.510, 6
+     - 0.651, 6
+     - 0.606, 6
+     - pga, set
+   * - high_pass0 / high_pass1 (kHz)
+     - 524.7 / 520.5
+     - 484.8 / 485.1
+     - 591.7 / 585.2
+     - 591.1 / 584.6
      - noise .ac
-   * - LA limit (V), shape
-     - 1.107, 3.14
-     - 0.940, 2.92
-     - 1.276, 3.24
+   * - low_pass0 / low_pass1 (MHz)
+     - 43.22 / 42.77
+     - 35.28 / 34.90
+     - 54.55 / 53.99
+     - 54.85 / 54.27
+     - noise .ac
+   * - la_gain, la_gain_last
+     - 5.657, 6.006
+     - 5.780, 6.119
+     - 5.535, 5.904
+     - 5.261, 5.613
+     - noise .ac
+   * - la_limit (V), la_shape
+     - 1.006, 2.83
+     - 0.852, 2.67
+     - 1.161, 2.87
+     - 1.058, 2.66
      - la
-   * - Rectifier saturation (µA), offset (mV), scale (mV)
-     - 9.78, 109.5, 50.3
-     - 8.97, 97.4, 43.7
-     - 10.87, 121.9, 56.8
+   * - rect_saturation (µA), rect_offset (mV), rect_scale (mV)
+     - 9.79, 109.1, 50.1
+     - 8.97, 97.0, 43.6
+     - 10.85, 120.8, 56.3
+     - 10.80, 121.7, 56.5
      - rect
-   * - Rectifier tail gradient (1/V)
-     - 0.0251
-     - 0.0260
-     - 0.0219
+   * - rect_gradient (1/V)
+     - 0.0216
+     - 0.0254
+     - 0.0233
+     - 0.0228
      - rect
-   * - Output at 10 µA (V), gain (kohm), time constant (ns)
-     - 0.2135, 20.18, 62.4
-     - 0.2292, 21.77, 71.5
-     - 0.1909, 18.20, 52.9
+   * - out_zero (V), out_gain (kohm)
+     - 0.2135, 20.18
+     - 0.2292, 21.77
+     - 0.1909, 18.20
+     - 0.1868, 18.03
      - out
-   * - Input noise, range 0 / range 1 (µV)
-     - 853.7 / 91.0
-     - 755.7 / 79.0
-     - 933.7 / 103.0
+   * - out_curvature (V/mA²), out_tau (ns)
+     - -16.38, 62.4
+     - -22.50, 71.5
+     - -12.79, 52.9
+     - -13.50, 52.9
+     - out
+   * - noise0 / noise1 (µV)
+     - 603.1 / 59.5
+     - 540.6 / 52.1
+     - 659.7 / 67.1
+     - 654.7 / 68.9
      - noise
 
-The figures of the same runs are given in the following table. Each slope and intercept is that of the
-longest run within 1 dB, with the noise counted.
+The band fit meets the noise bench's 2 and 20 MHz gains to better than 0.001 dB at every corner. The
+largest residual of the PGA law fit is 0.17, 0.12, 0.19 and 0.52 dB at the four corners in the order of
+the table, with each R0 current error counted at 2 dB a microampere.
+
+The figures of the same runs are given in the following table, model first and transistors second. Each
+slope and intercept is that of the longest run within 1 dB, with the noise counted. Range 0 sets the
+ripple ratio at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
-   * - Figure, model against transistors
+   * - Figure, model / transistors
      - tt_27c_1v80
      - ss_n40c_1v62
      - ff_85c_1v98
+     - ff_85c_1v62
    * - Agreement, worst level (dB)
-     - 0.29 at -46 dBV, range 0
-     - 0.75 at +4 dBV, range 0
-     - 0.41 at -2 dBV, range 0
+     - 0.61 at -10 dBV, range 1
+     - 0.83 at -10 dBV, range 1
+     - 0.37 at -10 dBV, range 1
+     - 0.63 at +4 dBV, range 0
+   * - Span with the noise, range 0 (dB)
+     - 62 / 62
+     - 62 / 64
+     - 60 / 60
+     - 54 / 56
+   * - Span with the noise, range 1 (dB)
+     - 60 / 62
+     - 62 / 62
+     - 62 / 60
+     - 62 / 62
    * - Slope, range 0 (mV/dB)
-     - 10.36 / 10.30
-     - 9.99 / 9.97
-     - 10.66 / 10.57
+     - 10.04 / 10.08
+     - 9.77 / 9.78
+     - 10.29 / 10.31
+     - 10.34 / 10.31
    * - Slope, range 1 (mV/dB)
-     - 10.23 / 10.19
-     - 9.95 / 9.92
-     - 10.37 / 10.39
+     - 9.99 / 10.03
+     - 9.74 / 9.79
+     - 10.11 / 10.20
+     - 10.20 / 10.24
    * - Intercept, range 0 (dBV)
-     - -93.09 / -93.54
-     - -95.72 / -96.34
-     - -89.97 / -90.46
+     - -94.62 / -94.51
+     - -96.62 / -96.95
+     - -91.94 / -91.76
+     - -89.35 / -89.50
    * - Intercept, range 1 (dBV)
-     - -113.78 / -114.13
-     - -116.06 / -116.69
-     - -111.22 / -111.10
+     - -114.87 / -114.81
+     - -116.94 / -117.00
+     - -112.76 / -112.12
+     - -109.58 / -109.28
+   * - Input noise from .noise, range 0 (µV)
+     - 614.5 / 603.1
+     - 552.3 / 540.6
+     - 670.8 / 659.7
+     - 665.7 / 654.7
+   * - Input noise from .noise, range 1 (µV)
+     - 60.7 / 59.5
+     - 53.3 / 52.1
+     - 68.2 / 67.1
+     - 70.1 / 68.9
+   * - VOUT ripple, range 0 (mV)
+     - 27.8 / 36.3
+     - 23.9 / 30.2
+     - 33.5 / 44.1
+     - 34.3 / 46.8
+   * - Level-step settling, range 0 (ns)
+     - 206.8 / 199.4
+     - 227.8 / 222.6
+     - 184.9 / 177.0
+     - 184.8 / 179.9
+   * - Level-step settling, range 1 (ns)
+     - 206.8 / 200.8
+     - 226.8 / 224.7
+     - 184.1 / 179.8
+     - 184.6 / 178.7
+   * - Slope difference (%), intercept difference (dB)
+     - 0.42, 0.11
+     - 0.58, 0.33
+     - 0.88, 0.64
+     - 0.42, 0.30
    * - Ripple ratio, settling ratio
-     - 0.93, 1.04
-     - 0.95, 1.05
-     - 0.92, 1.11
+     - 0.765, 1.037
+     - 0.791, 1.023
+     - 0.759, 1.045
+     - 0.734, 1.033
 
-The model's .noise and both sweeps took 0.99 s of CPU time at tt, measured with ``/usr/bin/time`` around
-ngspice on the deck of the model bench, against 202 s for the transistor sweep. The planted fault
-``rout_half`` draws ROUT at half its length. The out bench then reads half the output gain, and the
-model's slope falls out of the ``model_slope_range0`` row.
+The model's .noise reads 1.7 % to 2.2 % above that of the transistors. Its ripple is 21 % to 27 % lower on
+range 0 and 16 % to 21 % lower on range 1, and it settles 1 % to 5 % slower. At 256 points a cycle the
+model sweep costs about 5 s of CPU time (1.34), against 107 s and 104 s for the noiseless transistor
+sweeps of the two ranges at tt in 2.5. The planted fault ``rout_half`` draws ROUT at half its length. The
+out bench then reads half the output gain, and the model's slope falls out of the ``model_slope_range0``
+row.
 
 2.8 Long model records
 ----------------------
@@ -943,8 +1034,8 @@ derate on cells and nets, the hold repair keeping a 0.1 ns margin. The instantia
 connected to the supplies and marked dont-touch before the floorplan, so no repair step resizes or removes
 it, and the build fails if the routed netlist lacks it. EN has no phase to CLK, so its removal and gating
 hold checks are false and its recovery and gating setup paths are bounded to one clock period. The routed
-sequencer has no route or antenna violation, a worst setup slack of 22.34 ns and a worst hold slack of
-0.148 ns. The routed netlist also runs the self-checking testbench with the kit's functional cell models,
+sequencer has no route violation, and in the CI run of commit c4967ca a worst setup slack of 22.54 ns and
+a worst hold slack of 0.143 ns. The routed netlist also runs the self-checking testbench with the kit's functional cell models,
 and the logic bench reports the sum of its RTL and gate-level failures. The planted fault
 ``valid_kept_on_range`` leaves VALID high through a RANGE restart, and the testbench counts each cycle of
 it against the reference model.
