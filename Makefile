@@ -273,7 +273,7 @@ datasheet-figures: layout-figure
 # that judged no row.
 CROSS_OUT     := $(BUILD)/crossings
 CROSS_CORNERS := ss_85c_1v62 ff_n40c_1v98 ff_85c_1v62_high_rc ss_n40c_1v62_low_rc ff_85c_1v98_high_rc
-CROSS_BENCHES := bias stability startup pga la rect out conformance
+CROSS_BENCHES := bias stability startup pga la rect out conformance reading
 
 .PHONY: crossings
 

@@ -708,6 +708,64 @@ corners.
 The PGA step at -40 °C and 85 °C is run on each process corner at its own supply, so at ss_n40c_1v62 the
 -40 °C case and at the two ff corners the 85 °C case are the corner itself.
 
+4.6 Reading through the nominal line
+------------------------------------
+
+A radio reads VOUT through one line and has no trim. The nominal line of each range is the least-squares
+line of the conformance bench at tt_27c_1v80 on the present build, with the noise counted and the core
+extracted, and is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Range
+     - Slope (mV/dB)
+     - Intercept (dBV)
+   * - 0
+     - 10.108
+     - -94.345
+   * - 1
+     - 10.056
+     - -114.46
+
+The reading bench holds three levels of each range, -53, -29 and -8 dBV on range 0 and -73, -47 and
+-24 dBV on range 1, and reads them through that line. It runs its own pairs at 1.62 V and 1.98 V and at
+-40 °C and 85 °C at each corner's process. The figures in the following table come from
+``signoff sim signoff/pawl.toml reading --samples 0`` at each corner on the present build (extracted
+core). The 10 mismatch samples were not run through the reading bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Figure (dB)
+     - tt_27c_1v80
+     - ss_n40c_1v62
+     - ff_85c_1v98
+     - ff_85c_1v62
+   * - Largest error against the line, limit 1.5, own
+     - 0.51
+     - 0.86
+     - 2.06
+     - 4.12
+   * - Largest supply move, 1.62 to 1.98 V, limit 0.5, own
+     - 2.21
+     - 2.65
+     - 2.25
+     - 2.25
+   * - Largest temperature move, -40 to 85 °C, limit 0.5, own
+     - 1.45
+     - 1.70
+     - 1.27
+     - 1.36
+
+At tt the reading holds within 0.51 dB of the line. At the fast corners it reads up to 4.1 dB low,
+because the cascade gain and with it the intercept move with process and supply, and a one-point
+calibration at mid-range is needed there. The supply moves the reading by about 2.2 dB and temperature
+by up to 1.7 dB. These rows are not met and stand in the pending list. Design notes 1.36 give the split
+of the supply move into block terms.
+
 5. Detector model
 =================
 

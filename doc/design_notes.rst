@@ -531,6 +531,78 @@ sparse solver, while the conformance sweeps, which start from the same power-dow
 KLU the sweep ran through, and all eight sweeps of 2.5 finished. The cause inside the sparse solver was
 not traced.
 
+1.36 Reading against the datasheet line over supply
+---------------------------------------------------
+
+The reading bench reads three levels of each range through the datasheet's line and runs its own pairs
+at 1.62 V and 1.98 V and at -40 °C and 85 °C. On the build of 1.35 at tt it gave a supply move of
+2.75 dB and a temperature move of 1.04 dB, both against rows of 0.5 dB (``signoff sim signoff/pawl.toml
+reading --corner tt_27c_1v80``, extracted core). The block benches at tt with ``--at vdd=1.62,1.98``
+split the supply move. The LA stage gain rose by 0.42 dB a stage, 1.7 dB over the four stages, because
+I_GM rose by 4.5 % and the LA tails with it. The PGA's range 1 gain rose by 0.29 dB and its range 0 gain
+by 0.03 dB, and the output mirror gave 10 mV at 30 uA, about 1 dB. The rectifier step moved by 0.3 %.
+Three attempts followed.
+
+1. A wide-swing cascode on the output mirror, with its gate from a long diode, held the mirror ratio
+   within 0.3 % over the supply at every corner and cut the supply move to 2.01 dB. It also cut the
+   range 0 span with the noise counted at ff_85c_1v62 from 56 to 54 dB, under the 55 dB own row, in the
+   conformance bench with the bias of attempt 3 and with the old bias alone. The cause was not traced in
+   the time, and the cascode was withdrawn. The output bench keeps the supply pair that measured it,
+   with a row of 0.5 % on the mirror's move, which the plain mirror misses.
+2. An NMOS cascode on the wide device of the constant-gm cell, with its gate from a resistor-fed diode,
+   held the wide device's drain off vdd, but the gate itself moved by 0.1 V over the supply, and I_GM
+   still rose by 3.2 %.
+3. The same cascode with its gate from a half-unit copy of I_GM into a long diode, which the start-up
+   kick also lifts, cut the rise of I_GM to 1.1 % and that of the LA stage gain to 0.23 dB a stage. RGM
+   was shortened from 7 to 6.4 um to keep I_GM at 9.9 uA at tt. With the output cascode of attempt 1 the
+   reading bench at tt gave a supply move of 1.31 dB and a temperature move of 1.01 dB.
+
+The terms left at tt after attempt 3 are the LA stage gain, 0.92 dB over the cascade, of which the LA
+tail mirror adds 1.1 % of current through its VDS and the pair's output conductance the rest, the range 1
+PGA gain, 0.22 dB, and the output mirror, about 1 dB. The sf and fs corners and the supply ends at the
+fourth corner were not run for the budget.
+
+The build keeps attempt 3 without the output cascode. The reading bench at the four corners
+(``signoff sim signoff/pawl.toml reading --samples 0``, extracted core) then gave the figures below,
+against the nominal line of 4.6 in the datasheet. The constant-gm cascode raised the temperature move at
+tt from 1.04 to 1.45 dB, a side effect that was found too late to trace. The reading rows and the output
+mirror row stand in the pending list with these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Figure (dB)
+     - tt_27c_1v80
+     - ss_n40c_1v62
+     - ff_85c_1v98
+     - ff_85c_1v62
+   * - Largest error against the line
+     - 0.51
+     - 0.86
+     - 2.06
+     - 4.12
+   * - Largest supply move, 1.62 to 1.98 V
+     - 2.21
+     - 2.65
+     - 2.25
+     - 2.25
+   * - Largest temperature move, -40 to 85 °C
+     - 1.45
+     - 1.70
+     - 1.27
+     - 1.36
+
+1.37 Range shift centred at tt
+------------------------------
+
+The range shift read 20.28 dB at tt after attempt 3 of 1.36 (conformance bench, extracted core). The
+centre arm of the range 0 degeneration was shortened from 26 to 25.4 um, which raises the range 0 gain by
+0.17 dB, and the range shift then read 20.11 dB at tt. With the build of 1.36 the bench gave 20.06 dB at
+ss_n40c_1v62, 20.16 dB at ff_85c_1v98 and 19.65 dB at ff_85c_1v62, where the supply still moves it by
+0.51 dB. The spans with the noise counted were 62 and 62 dB at tt and ss, 60 and 60 dB at ff_85c_1v98 and
+56 and 62 dB at ff_85c_1v62. The range shift in mismatch was not run on this build.
+
 2. Records
 ==========
 
@@ -1074,3 +1146,131 @@ CPU time). The results are given in the following table, with the nominal run be
 Every sample keeps 54 dB or more on range 0, against 50 to 54 dB in the same run on the build before 1.26,
 and two samples read 54 dB, under the 55 dB that the nominal corners keep.
 
+
+2.11 Summing resistor over temperature
+--------------------------------------
+
+ROUT in pawl_out and R_BIAS in pawl_bias are both res_high_po, so the slope, which is VREF times the ratio
+ROUT/R_BIAS, holds over temperature while I_REF, ROUT and the output time constant follow the sheet
+coefficient. A unit cell of two kit resistor types of opposite coefficient was to hold those absolute
+values. Each resistor that the kit models in ngspice was therefore swept from -40 °C to 85 °C at 0.1 V in
+the tt, ll and hh sections of the combined models, and its noise was compared with 4kTR in a .noise run
+at 1 kHz. These were ngspice decks outside the project's benches. The coefficient below is the change from
+-40 °C to 85 °C over the 27 °C value, divided by 125 K, and the noise is the ratio of the simulated noise
+voltage density to that of 4kTR. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 18 18 18
+
+   * - Type
+     - W x L (µm)
+     - R at 27 °C, tt
+     - Coefficient (ppm/K)
+     - Noise over 4kTR
+   * - res_high_po
+     - 0.35 x 10
+     - 10.91 kohm
+     - +464
+     - 1.00
+   * - res_high_po
+     - 0.35 x 2
+     - 2.95 kohm
+     - +376
+     - not run
+   * - res_high_po
+     - 1 x 30
+     - 10.12 kohm
+     - +482
+     - 1.00
+   * - res_high_po
+     - 5.73 x 160
+     - 9.14 kohm
+     - +493
+     - 1.00
+   * - res_xhigh_po
+     - 0.35 x 10
+     - 73.5 kohm
+     - -1
+     - 0.055
+   * - res_generic_po
+     - 1 x 20
+     - 1.02 kohm
+     - +884
+     - 1.00
+   * - res_generic_nd
+     - 1 x 20
+     - 2.36 kohm
+     - +1416
+     - 1.00
+   * - res_generic_pd
+     - 1 x 20
+     - 3.92 kohm
+     - +1203
+     - 1.00
+   * - rnwell model
+     - 2 x 20
+     - 17.0 kohm
+     - +1413
+     - 1.00
+   * - res_generic_l1
+     - 0.17 x 100
+     - 6.58 kohm
+     - +608
+     - not run
+
+The ll and hh sections move each sheet value by 10 to 35 % and each coefficient by less than 10 ppm/K.
+The res_high_po coefficient falls for short resistors because its head carries no coefficient in the
+model. res_xhigh_po reads flat because its body is a behavioral resistor, and ngspice applies neither the
+body's model coefficient (tc1 of -2.47e-3 /K at the typical sheet) nor its noise, so only the heads
+count in both. The same body falls through zero resistance near 130 V at a length of 10 µm, which gives a
+current source a second, false solution there. res_iso_pw gave a resistance that stepped with temperature
+(26.2, 35.0 and 35.0 kohm at tt) and no noise, so it was not used.
+
+Every resistor that ngspice models with a coefficient has a positive one, and any series or parallel
+network of such resistors has a positive coefficient too. No unit cell of the kit's simulated resistors
+can therefore hold its absolute value, and a cell with res_xhigh_po would be judged by simulation without
+the coefficient that its own model file gives it. From the coefficients written in the model file, about 84 %
+res_high_po and 16 % res_xhigh_po by resistance would be flat to first order, but no run here can confirm
+that. The summing resistor and R_BIAS stay res_high_po, and the temperature compensation planned for them
+is not made.
+
+The moves at tt and 1.8 V on the build before the constant-gm cascode of 1.36 are given in the following
+table. I_REF and the time constant come from
+``signoff sim signoff/pawl.toml bias`` and ``out`` at tt_27c_1v80 with ``--at temp=-40,27,85``, and the
+two resistances from a deck that ran pawl_bias, pawl_out and a copy of the ROUT instance at the same
+temperatures. All are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - -40 °C
+     - 27 °C
+     - 85 °C
+     - Change
+   * - I_REF (µA)
+     - 10.29
+     - 10.02
+     - 9.72
+     - -5.7 %
+   * - R_BIAS (kohm)
+     - 48.54
+     - 49.85
+     - 51.46
+     - +5.9 %
+   * - ROUT (kohm)
+     - 19.31
+     - 19.87
+     - 20.53
+     - +6.1 %
+   * - VOUT time constant (ns)
+     - 59.9
+     - 62.4
+     - 64.9
+     - +8.0 %
+
+The time constant stays under its 80 ns row at 85 °C. The PGA margin of the same bias run holds within
+2 mV over temperature, because its replica resistor is res_high_po as well and sees I_REF, which shows
+that the ratios still cancel the coefficient where both resistors are of one type.

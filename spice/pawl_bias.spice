@@ -12,15 +12,25 @@
 * pair-device unit, 10 uA at gm/ID 12, sets gm x RGM
 xgm_unit   vng vng vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
 * four pair-device fingers, K = 4
-xgm_wide   vpg vng gm_src vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
-* RGM, 7.9 kohm, sets I_GM to 10 uA at tt
-xgm_res    gm_src vss vss sky130_fd_pr__res_high_po w=0.35 l=7
+xgm_wide   gm_drain vng gm_src vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* The cascode holds the wide device's drain near 0.25 V. Without it that drain
+* followed vdd, and its channel-length modulation moved I_GM by 4.5 % from
+* 1.62 V to 1.98 V, and every LA gain with it.
+xgm_ncas   vpg vnc gm_drain vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* RGM, 7.2 kohm, sets I_GM to 10 uA at tt
+xgm_res    gm_src vss vss sky130_fd_pr__res_high_po w=0.35 l=6.4
 
 * cell mirror, same devices as the I_GM outputs
 xgm_mir_l  gm_mid_l vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgm_cas_l  vng vpc gm_mid_l vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgm_mir_r  gm_mid_r vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgm_cas_r  vpg vpc gm_mid_r vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* NMOS cascode gate, a half-unit copy of I_GM into a long diode, so that it
+* does not follow vdd. A resistor-fed diode moved it by 0.1 V over the supply.
+xnc_mir    nc_mid vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnc_cas    vnc vpc nc_mid vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnc_diode  vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * start-up
@@ -45,6 +55,7 @@ xsu_pd_en  kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * weak, long device limits the kick current
 xsu_kick   vdd kick vng vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsu_casc   vpc kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsu_ncas   vdd kick vnc vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * cascode bias
@@ -136,6 +147,7 @@ xpd_vpc    vpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xpd_vgr    vgr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd_otapd  ota_pd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd_vng    vng enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd_vnc    vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd_otada  ota_da enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpd_otadb  ota_db enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

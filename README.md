@@ -69,7 +69,9 @@ COUNT 0 and 15 where the row has both.
 run it was DRC clean in KLayout and Magic, LVS matched 392 devices and 19 ports, the extraction found
 2112 fF of wiring, the cascade gain row held with 52.46 to 67.18 dB against 52 to 70 dB, and the planted
 layout fault was caught. That run also ended in SIGNOFF PASS, with a core area of 40 753 µm². The pending
-list `signoff/pending`, which CI prints, is empty, so every failure fails CI. The 20 MHz stretch row gates
+list `signoff/pending`, which CI prints, holds the reading rows, the output mirror's supply row, the
+temperature-compensated resistor cell and the slope's mismatch budget, each with its figure and reason,
+and any other failure fails CI. The 20 MHz stretch row gates
 nothing, and its figure is the price of the band edge that met the noise rows. The datasheet describes the
 design and gives every row at each corner, and the design notes hold the noise, band, crossing, model and
 seeded-transient records.
