@@ -598,10 +598,12 @@ mirror row stand in the pending list with these figures.
 
 The range shift read 20.28 dB at tt after attempt 3 of 1.36 (conformance bench, extracted core). The
 centre arm of the range 0 degeneration was shortened from 26 to 25.4 um, which raises the range 0 gain by
-0.17 dB, and the range shift then read 20.11 dB at tt. With the build of 1.36 the bench gave 20.06 dB at
-ss_n40c_1v62, 20.16 dB at ff_85c_1v98 and 19.65 dB at ff_85c_1v62, where the supply still moves it by
-0.51 dB. The spans with the noise counted were 62 and 62 dB at tt and ss, 60 and 60 dB at ff_85c_1v98 and
-56 and 62 dB at ff_85c_1v62. The range shift in mismatch was not run on this build.
+0.17 dB, and the range shift then read 20.11 dB at tt, 20.06 dB at ss_n40c_1v62, 20.16 dB at ff_85c_1v98
+and 19.65 dB at ff_85c_1v62. In the CI run of that build the PGA bench's own ``pga_gain_ratio`` row then
+read 19.25 dB at ff_85c_1v62, under its 19.3 dB, so the arm went back to 26 um. The range shift is not
+centred within 0.2 dB of 20 dB at tt, and the supply still moves it by about 0.5 dB at ff and 85 °C. The
+reading bench's nominal line of the datasheet's section 4.6 was taken with the 25.4 um arm, so on range 0
+it lies about 0.17 dB off the present tt fit.
 
 2. Records
 ==========

@@ -58,7 +58,7 @@ cw_middle_n middle_n vss 3f
 
 * Centre arm sized against the tail output resistance and body effect, which
 * take about 4 dB off the range 0 degeneration.
-xdeg_c middle_p middle_n vss sky130_fd_pr__res_high_po w=1 l=25.4
+xdeg_c middle_p middle_n vss sky130_fd_pr__res_high_po w=1 l=26
 
 * range 1 shunt, about 10 ohm, wide enough that its on-resistance at 1.62 V
 * moves the range 1 gain by under 0.1 dB

@@ -213,31 +213,16 @@ def test_unparsed_schedule_line_fails(tmp_path, run):
     assert not figures
 
 
-def test_temperature_not_taken_fails(tmp_path, run):
+@pytest.mark.parametrize("point, change, words", [
+    ("hot",        {"vdd_v": 1.8, "temp_c": 85, "temper_c": 27},  ("hot", "27")),
+    ("supply_low", {"vdd_v": 1.8, "temp_c": 27, "temper_c": 27},  ("supply_low", "1.62")),
+    ("nominal",    {"driven_range0_dbv": "-53,-29,-8"},           ("signal plus noise",)),
+])
+def test_inconsistent_point_fails(tmp_path, run, point, change, words):
     setup(tmp_path)
     schedule = template()
-    schedule.update(vdd_v=1.8, temp_c=85, temper_c=27)
-    write_schedule(tmp_path / "hot_schedule.txt", schedule)
+    schedule.update(change)
+    write_schedule(tmp_path / f"{point}_schedule.txt", schedule)
     code, figures, error = run("reading.py", tmp_path)
-    assert code != 0 and "hot" in error and "27" in error
-    assert not figures
-
-
-def test_wrong_supply_point_fails(tmp_path, run):
-    setup(tmp_path)
-    schedule = template()
-    schedule.update(vdd_v=1.8, temp_c=27, temper_c=27)
-    write_schedule(tmp_path / "supply_low_schedule.txt", schedule)
-    code, figures, error = run("reading.py", tmp_path)
-    assert code != 0 and "supply_low" in error and "1.62" in error
-    assert not figures
-
-
-def test_driven_level_without_noise_fails(tmp_path, run):
-    setup(tmp_path)
-    schedule = template()
-    schedule.update(driven_range0_dbv="-53,-29,-8")
-    write_schedule(tmp_path / "nominal_schedule.txt", schedule)
-    code, figures, error = run("reading.py", tmp_path)
-    assert code != 0 and "signal plus noise" in error
+    assert code != 0 and all(word in error for word in words)
     assert not figures
