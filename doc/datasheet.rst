@@ -731,9 +731,10 @@ extracted, and is given in the following table.
 
 The reading bench holds three levels of each range, -53, -29 and -8 dBV on range 0 and -73, -47 and
 -24 dBV on range 1, and reads them through that line. It runs its own pairs at 1.62 V and 1.98 V and at
--40 °C and 85 °C at each corner's process. The figures in the following table come from
-``signoff sim signoff/pawl.toml reading --samples 0`` at each corner on the present build (extracted
-core). The 10 mismatch samples were not run through the reading bench.
+-40 °C and 85 °C at each corner's process. The figures in the following table come from the CI run of
+commit a2c477b (extracted core). The nominal line was taken with a range 0 centre arm of 25.4 um, which
+was then restored to 26 um, so on range 0 it lies about 0.17 dB off the present tt fit (design notes
+1.37). The 10 mismatch samples were not run through the reading bench.
 
 .. list-table::
    :header-rows: 1
@@ -745,8 +746,8 @@ core). The 10 mismatch samples were not run through the reading bench.
      - ff_85c_1v98
      - ff_85c_1v62
    * - Largest error against the line, limit 1.5, own
-     - 0.51
-     - 0.86
+     - 0.58
+     - 0.73
      - 2.06
      - 4.12
    * - Largest supply move, 1.62 to 1.98 V, limit 0.5, own
@@ -755,14 +756,14 @@ core). The 10 mismatch samples were not run through the reading bench.
      - 2.25
      - 2.25
    * - Largest temperature move, -40 to 85 °C, limit 0.5, own
-     - 1.45
-     - 1.70
-     - 1.27
-     - 1.36
+     - 1.48
+     - 1.71
+     - 1.29
+     - 1.37
 
-At tt the reading holds within 0.51 dB of the line. At the fast corners it reads up to 4.1 dB low,
+At tt the reading holds within 0.58 dB of the line. At the fast corners it reads up to 4.1 dB low,
 because the cascade gain and with it the intercept move with process and supply, and a one-point
-calibration at mid-range is needed there. The supply moves the reading by about 2.2 dB and temperature
+calibration at mid-range is needed there. The supply moves the reading by 2.2 to 2.7 dB and temperature
 by up to 1.7 dB. These rows are not met and stand in the pending list. Design notes 1.36 give the split
 of the supply move into block terms.
 

@@ -562,10 +562,10 @@ tail mirror adds 1.1 % of current through its VDS and the pair's output conducta
 PGA gain, 0.22 dB, and the output mirror, about 1 dB. The sf and fs corners and the supply ends at the
 fourth corner were not run for the budget.
 
-The build keeps attempt 3 without the output cascode. The reading bench at the four corners
-(``signoff sim signoff/pawl.toml reading --samples 0``, extracted core) then gave the figures below,
+The build keeps attempt 3 without the output cascode. The reading bench at the four corners in the CI
+run of commit a2c477b (extracted core) then gave the figures below,
 against the nominal line of 4.6 in the datasheet. The constant-gm cascode raised the temperature move at
-tt from 1.04 to 1.45 dB, a side effect that was found too late to trace. The reading rows and the output
+tt from 1.04 to 1.48 dB, a side effect that was found too late to trace. The reading rows and the output
 mirror row stand in the pending list with these figures.
 
 .. list-table::
@@ -578,8 +578,8 @@ mirror row stand in the pending list with these figures.
      - ff_85c_1v98
      - ff_85c_1v62
    * - Largest error against the line
-     - 0.51
-     - 0.86
+     - 0.58
+     - 0.73
      - 2.06
      - 4.12
    * - Largest supply move, 1.62 to 1.98 V
@@ -588,10 +588,10 @@ mirror row stand in the pending list with these figures.
      - 2.25
      - 2.25
    * - Largest temperature move, -40 to 85 °C
-     - 1.45
-     - 1.70
-     - 1.27
-     - 1.36
+     - 1.48
+     - 1.71
+     - 1.29
+     - 1.37
 
 1.37 Range shift centred at tt
 ------------------------------

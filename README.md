@@ -27,40 +27,45 @@ SystemVerilog holds the coupling nodes while the bias settles, releases them, an
 
 ## 1. Results
 
-The table below gives the figures of the CI run of commit c4967ca, one `signoff run signoff/pawl.toml` on
-a clean clone of this repository, which ended in SIGNOFF PASS with 53 of 53 spec items and 3 of 3 planted
-faults. The view column says what was simulated. "Extracted" means the whole detector with the drawn
-limiting cascade (pawl_core) extracted with capacitance and the other blocks from their schematics, with
-junction areas and estimated wire loads. "Schematic" means a block bench on schematics alone. "Model"
-means the Verilog-A model's sweep held against the extracted transistor sweep, and "routed" the
-sequencer's netlist from the OpenROAD flow. The span, slope and range shift count the input noise as
-power, from a .noise estimate in the same deck. The typical value is that of tt_27c_1v80, and the worst
-value is taken over the four corners tt_27c_1v80, ss_n40c_1v62, ff_85c_1v98 and ff_85c_1v62, and over
-COUNT 0 and 15 where the row has both.
+The table below gives the figures of the CI run of commit a2c477b, one `signoff run signoff/pawl.toml` on
+a clean clone of this repository on an otherwise idle machine. It ended in SIGNOFF OPEN, with 53 of 57
+spec items met and the four reading and output-mirror rows missed, all four in the pending list, and 3 of
+3 planted faults caught. The view column says what was simulated. "Extracted" means the whole detector
+with the drawn limiting cascade (pawl_core) extracted with capacitance and the other blocks from their
+schematics, with junction areas and estimated wire loads. "Schematic" means a block bench on schematics
+alone. "Model" means the Verilog-A model's sweep held against the extracted transistor sweep, and
+"routed" the sequencer's netlist from the OpenROAD flow. The span, slope and range shift count the input
+noise as power, from a .noise estimate in the same deck. The typical value is that of tt_27c_1v80, and
+the worst value is taken over the four corners tt_27c_1v80, ss_n40c_1v62, ff_85c_1v98 and ff_85c_1v62,
+and over COUNT 0 and 15 where the row has both.
 
 | Figure                                         | Limit             | View        | Typical     | Worst                            |
 |------------------------------------------------|-------------------|-------------|-------------|----------------------------------|
 | Log conformance span with noise, range 0       | ≥ 50 dB           | extracted   | 62 dB       | 56 dB (ff_85c_1v62)              |
 | Log conformance span with noise, range 1       | ≥ 50 dB           | extracted   | 62 dB       | 60 dB (ff_85c_1v98)              |
 | Span with noise, either range (own rows)       | ≥ 55 dB           | extracted   | 62 dB       | 56 dB (ff_85c_1v62, range 0)     |
-| Span in 10 mismatch samples at tt, range 0 / 1 | ≥ 50 dB           | extracted   | —           | 62 / 60 dB                       |
-| Slope, range 0                                 | 7.5 to 12.5 mV/dB | extracted   | 10.08 mV/dB | 9.78 to 10.31 mV/dB              |
-| Slope, range 1                                 | 7.5 to 12.5 mV/dB | extracted   | 10.03 mV/dB | 9.79 to 10.24 mV/dB              |
-| Range shift                                    | 19 to 21 dB       | extracted   | 20.30 dB    | 19.78 to 20.36 dB                |
-| Whole-circuit level error after VALID          | ≤ 1 dB            | extracted   | 0.77 dB     | 0.89 dB (ss_n40c_1v62)           |
+| Span in 10 mismatch samples at tt, range 0 / 1 | ≥ 50 dB           | extracted   | —           | 60 / 60 dB                       |
+| Slope, range 0                                 | 7.5 to 12.5 mV/dB | extracted   | 10.11 mV/dB | 9.81 to 10.33 mV/dB              |
+| Slope, range 1                                 | 7.5 to 12.5 mV/dB | extracted   | 10.06 mV/dB | 9.82 to 10.22 mV/dB              |
+| Range shift                                    | 19 to 21 dB       | extracted   | 20.29 dB    | 19.79 to 20.33 dB                |
+| Whole-circuit level error after VALID          | ≤ 1 dB            | extracted   | 0.75 dB     | 0.90 dB (ss_n40c_1v62)           |
 | Wake-up, output within 1 dB                    | ≤ 2 µs            | extracted   | 1.53 µs     | 1.58 µs (ss_n40c_1v62, COUNT 15) |
 | Enable to VALID                                | ≤ 2 µs            | extracted   | 1.77 µs     | 1.77 µs (COUNT 15)               |
-| VALID after settling, every case (own row)     | ≥ 0.15 µs         | extracted   | 0.24 µs     | 0.19 µs (ss_n40c_1v62, COUNT 15) |
-| Power-down current, clock running              | ≤ 2 µA            | extracted   | 0.30 µA     | 0.47 µA (ff_85c_1v98)            |
-| Active power at the top of range 0             | ≤ 5.2 mW          | extracted   | 4.00 mW     | typical only                     |
-| Bias loop phase margin                         | ≥ 60°             | schematic   | 68.3°       | 67.6° (ss_n40c_1v62)             |
-| Bias start-up to 1 %                           | ≤ 0.5 µs          | schematic   | 0.11 µs     | 0.20 µs (ss_n40c_1v62)           |
+| VALID after settling, every case (own row)     | ≥ 0.15 µs         | extracted   | 0.24 µs     | 0.19 µs (ss_n40c_1v62)           |
+| Power-down current, clock running              | ≤ 2 µA            | extracted   | 0.30 µA     | 0.48 µA (ff_85c_1v98)            |
+| Active power at the top of range 0             | ≤ 5.2 mW          | extracted   | 3.97 mW     | typical only                     |
+| Bias loop phase margin                         | ≥ 60°             | schematic   | 68.4°       | 67.7° (ss_n40c_1v62)             |
+| Bias start-up to 1 %                           | ≤ 0.5 µs          | schematic   | 0.11 µs     | 0.22 µs (ss_n40c_1v62)           |
 | Equivalent input noise, range 0 (own row)      | ≤ 700 µV          | extracted   | 603 µV      | 660 µV (ff_85c_1v98)             |
-| Equivalent input noise, range 1 (own row)      | ≤ 100 µV          | extracted   | 59.5 µV     | 68.9 µV (ff_85c_1v62)            |
-| 20 MHz against 2 MHz response (stretch)        | ≤ 1 dB            | extracted   | 3.38 dB     | 5.58 dB (ss_n40c_1v62), missed   |
-| Model agreement over both sweeps               | ≤ 1 dB            | model       | 0.61 dB     | 0.83 dB (ss_n40c_1v62)           |
-| Model slope difference (own row)               | ≤ 5 %             | model       | 0.42 %      | 0.88 % (ff_85c_1v98)             |
-| Model intercept difference (own row)           | ≤ 1 dB            | model       | 0.11 dB     | 0.64 dB (ff_85c_1v98)            |
+| Equivalent input noise, range 1 (own row)      | ≤ 100 µV          | extracted   | 59.6 µV     | 68.8 µV (ff_85c_1v62)            |
+| 20 MHz against 2 MHz response (stretch)        | ≤ 1 dB            | extracted   | 3.31 dB     | 5.53 dB (ss_n40c_1v62), missed   |
+| Model agreement over both sweeps               | ≤ 1 dB            | model       | 0.59 dB     | 0.77 dB (ss_n40c_1v62)           |
+| Model slope difference (own row)               | ≤ 5 %             | model       | 0.40 %      | 0.91 % (ff_85c_1v98)             |
+| Model intercept difference (own row)           | ≤ 1 dB            | model       | 0.11 dB     | 0.66 dB (ff_85c_1v98)            |
+| Reading error against the nominal line (own)   | ≤ 1.5 dB          | extracted   | 0.58 dB     | 4.12 dB (ff_85c_1v62), pending   |
+| Reading move, 1.62 to 1.98 V (own)             | ≤ 0.5 dB          | extracted   | 2.21 dB     | 2.65 dB (ss_n40c_1v62), pending  |
+| Reading move, -40 to 85 °C (own)               | ≤ 0.5 dB          | extracted   | 1.48 dB     | 1.71 dB (ss_n40c_1v62), pending  |
+| Output mirror move over supply (own)           | ≤ 0.5 %           | schematic   | 1.54 %      | 1.87 % (ss_n40c_1v62), pending   |
 | Sequencer bench failures, unknowns after reset | 0, 0              | RTL, routed | 0, 0        | —                                |
 | Sequencer route violations                     | 0                 | routed      | 0           | —                                |
 | Sequencer setup slack, hold slack, 5 % derate  | ≥ 0 ns            | routed      | —           | 22.54 ns, 0.143 ns               |
@@ -122,9 +127,11 @@ the design is signed off. SIGNOFF OPEN means that every failure is listed in `si
 `.ci/run` installs what it uses, runs `make detect` on the clean checkout, builds everything from source
 with `make all` (the sequencer, its synthesis, the core's GDS, the compiled model and the routed
 sequencer), runs `make test`, prints `signoff/pending`, and ends with its CPU time and its run time. The CI
-run of commit c4967ca on a clean clone took 2236 s and 13794 s of CPU time. Its spec check of
-`signoff/pawl.toml` took 1531 s and the fault check 445 s. The wakeup bench alone runs 56 cases, 14 at each
-corner.
+run of commit a2c477b on a clean clone took 2085 s and 12554 s of CPU time. Its spec check of
+`signoff/pawl.toml` took 1368 s and the fault check 522 s. The wakeup bench alone runs 56 cases, 14 at each
+corner. That run is over the budget of 30 minutes and 200 CPU-minutes on 8 cores, against 1428 s and
+8583 s for the CI run of commit c964cbf with the same benches less the reading bench and the output
+mirror's supply pair, and the CI time has to come down.
 
 ## 5. Layout of the repository
 
