@@ -13,10 +13,8 @@ venb    enb     0 0
 * ------------------------------------------------------------------------------
 
 * Summing current of five rectifiers, 10 uA with no input and 45 uA at the
-* top of range, stepped at 2 us with a 1 ns edge, then a staircase of 1 us
-* steps from 10 to 50 uA for the static transfer.
-isum isum 0 pwl(0 10u 2u 10u 2.001u 45u 4u 45u 4.001u 10u 5u 10u 5.001u 20u 6u 20u 6.001u 30u 7u 30u
-+ 7.001u 40u 8u 40u 8.001u 50u 9u 50u)
+* top of range, stepped at 2 us with a 1 ns edge.
+isum isum 0 pwl(0 10u 2u 10u 2.001u 45u 4u 45u)
 
 xdut  isum vout en enb vdd_out 0 pawl_out
 cload vout 0 1p
@@ -24,7 +22,7 @@ cload vout 0 1p
 .control
 set num_threads=1
 save v(vout) i(vdd_out)
-tran 0.5n 9u 0 0.5n
+tran 0.5n 4u 0 0.5n
 linearize v(vout) i(vdd_out)
 let out = v(vout)
 let vout_zero_v = mean(out[3000,3999])
@@ -48,20 +46,19 @@ let isum_top_ua = 45
 print vout_zero_v vout_top_v tau_ns out_ua isum_zero_ua isum_top_ua
 
 * static transfer, for the detector model
-* The staircase replaces a DC sweep, since Newton lands on a false solution
-* with the ideal current source pulling isum to -900 V above 30 uA, while the
-* transient follows the true one.
-let curve_10ua_v = mean(out[9400,9999])
-let curve_20ua_v = mean(out[11400,11999])
-let curve_30ua_v = mean(out[13400,13999])
-let curve_40ua_v = mean(out[15400,15999])
-let curve_50ua_v = mean(out[17400,17999])
+set vout_nominal = "$&vout_top_v"
+dc isum 10u 50u 10u
+let curve = v(vout)
+let curve_10ua_v = curve[0]
+let curve_20ua_v = curve[1]
+let curve_30ua_v = curve[2]
+let curve_40ua_v = curve[3]
+let curve_50ua_v = curve[4]
 print curve_10ua_v curve_20ua_v curve_30ua_v curve_40ua_v curve_50ua_v
 
 * mirror ratio over the supply range
 * Benches share no results and the corner fixes one supply, so the deck runs
 * its own pair at the corner's process and temperature.
-set vout_nominal = "$&vout_top_v"
 alterparam vdd = 1.62
 reset
 save v(vout)

@@ -70,7 +70,7 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 
 * dBV rms of the open-circuit differential voltage. They were set once from
-* the conformance runs of the last sign-off run at the four locked corners,
+* the conformance runs of the CI run of commit c964cbf at the four corners,
 * inside the narrowest window that every corner holds with the noise counted
 * (range 0 from -56 to -2 dBV, range 1 from -76 to -18 dBV). The bottom level
 * lies 10 dB over the highest floor of those runs (-63.6 dBV on range 0 at

@@ -547,7 +547,9 @@ Three attempts followed.
    within 0.3 % over the supply at every corner and cut the supply move to 2.01 dB. It also cut the
    range 0 span with the noise counted at ff_85c_1v62 from 56 to 54 dB, under the 55 dB own row, in the
    conformance bench with the bias of attempt 3 and with the old bias alone. The cause was not traced in
-   the time, and the cascode was withdrawn. The output bench keeps the supply pair that measured it,
+   the time, and the cascode was withdrawn. With it the out bench's DC sweep also landed on a false
+   solution above 30 uA, with the ideal source pulling isum to -900 V, while a transient staircase
+   followed the true one. The plain mirror has no such solution, so the bench keeps its DC sweep. The output bench keeps the supply pair that measured it,
    with a row of 0.5 % on the mirror's move, which the plain mirror misses.
 2. An NMOS cascode on the wide device of the constant-gm cell, with its gate from a resistor-fed diode,
    held the wide device's drain off vdd, but the gate itself moved by 0.1 V over the supply, and I_GM
