@@ -18,11 +18,11 @@ IVERILOG := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
 SEQ_RTL  := rtl/pawl_seq.sv
 SEQ_FLOW := $(BUILD)/flow/results/sky130hd/pawl_seq/base
 
-.PHONY: all rtl synth gmid logic-bench model model-bench detect test clean
+.PHONY: all rtl synth gmid logic-bench model model-bench model-card-bench detect test clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: rtl synth layout model flow
+all: rtl synth layout extract model flow
 
 # ------------------------------------------------------------------------------
 # sequencer for d_cosim
@@ -122,6 +122,9 @@ $(MODEL_OSDI): model/pawl_detector.va | $(MODEL_OUT)
 model-bench: model
 	@$(PYTHON) model/model_bench.py check
 
+model-card-bench: model
+	@$(PYTHON) model/model_bench.py card
+
 model-records-bench: model
 	@$(PYTHON) model/model_bench.py records
 
@@ -167,15 +170,16 @@ gmid:
 	$(PYTHON) scripts/gmid.py --corner ss_n40c_1v62
 	$(PYTHON) scripts/gmid.py --corner ff_85c_1v98
 
-# The function bench simulates the extracted core, so the layout is built too.
-detect: rtl layout
+# The function bench simulates the extracted core, so the layout and its
+# merged extraction are built too.
+detect: rtl extract
 	signoff sim signoff/pawl.toml function --corner tt_27c_1v80
 
 $(RTL_OUT) $(MODEL_OUT):
 	mkdir -p $@
 
 clean:
-	rm -rf $(RTL_OUT) $(MODEL_OUT) $(BUILD)/layout $(BUILD)/flow
+	rm -rf $(RTL_OUT) $(MODEL_OUT) $(BUILD)/layout $(BUILD)/extracted $(BUILD)/flow
 
 # ------------------------------------------------------------------------------
 # seeded noisy sweeps, outside CI
@@ -232,7 +236,7 @@ LAYOUT_OUT     := $(BUILD)/layout
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: layout layout-figure
+.PHONY: layout layout-figure extract
 
 layout:
 	mkdir -p $(LAYOUT_OUT)
@@ -243,6 +247,16 @@ layout:
 		cat $(LAYOUT_OUT)/magic.log >&2; \
 		echo "error: $(LAYOUT_OUT)/pawl_core.gds was not written" >&2; exit 1; \
 	fi
+
+# Magic's extraction through signoff, then each group of parallel fingers as
+# one device, which the whole-circuit benches simulate.
+EXTRACTED := $(BUILD)/extracted/pawl_core.spice
+MERGED    := $(LAYOUT_OUT)/pawl_core_merged.spice
+
+extract: layout
+	rm -f $(EXTRACTED) $(MERGED)
+	signoff extract signoff/pawl_core.toml pawl_core
+	$(PYTHON) scripts/merge_fingers.py $(EXTRACTED) $(MERGED)
 
 layout-figure: layout
 	@[ -n "$(KLAYOUT_PYTHON)" ] || \

@@ -2,7 +2,6 @@
 # model_bench.py  detector model against the transistors at one corner
 # ==============================================================================
 
-import concurrent.futures
 import csv
 import os
 import pathlib
@@ -32,7 +31,6 @@ BLOCK_DECKS = {
 
 PLAN_KEYS   = ("freq", "dwell", "settle", "step", "levels", "start", "first0", "first1")
 RUN_LIMIT_S = 1800
-WORKERS     = 3
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES    = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -432,14 +430,35 @@ def band_plan(plan, frequency):
     return dict(plan, freq=f"{frequency:g}", dwell=f"{dwell:.4g}")
 
 
-def run_model(pool, name, plan, card):
-    return pool.submit(simulate, name, MODEL_DECK, kit=False, osdi=True,
-                       files={"plan.inc": plan_text(plan), "card.inc": card_text(card)})
+def characterise():
+    """The model card from the block benches at the corner."""
+    # Each run waits for the last, because signoff's workers already fill the cores.
+    blocks = {name: simulate(name, deck) for name, deck in BLOCK_DECKS.items()}
+    return model_card(blocks)
+
+
+def run_model(name, plan, card):
+    simulate(name, MODEL_DECK, kit=False, osdi=True, files={"plan.inc": plan_text(plan), "card.inc": card_text(card)})
 
 
 def model_noise(name):
     figures = read_schedule(run_folder() / name / "noise.txt", numbers=("noise_range0_v", "noise_range1_v"))
     return [figures["noise_range0_v"], figures["noise_range1_v"]]
+
+
+def model_sweep(plan):
+    """The card fitted at the corner and the model's conformance sweep with it."""
+    card, fit = characterise()
+    run_model("model", plan, card)
+    schedule, model = read_sweeps("model", plan, model_noise("model"))
+    return card, fit, schedule, model
+
+
+def print_model_range(index, sweep):
+    print(f"model_noise_range{index}_uv = {sweep['noise'] * 1e6:.2f}")
+    print(f"model_span_range{index}_db = {sweep['span']:.3f}")
+    print(f"model_slope_range{index}_mv_db = {sweep['slope'] * 1e3:.4f}")
+    print(f"model_intercept_range{index}_dbv = {sweep['intercept']:.3f}")
 
 
 def print_card(card, fit):
@@ -459,25 +478,29 @@ def write_table(model, transistor):
 
 
 # ------------------------------------------------------------------------------
+# model card alone
+# ------------------------------------------------------------------------------
+
+def card_figures():
+    check_inputs()
+    card, fit, _, model = model_sweep(sweep_plan())
+    for index in (0, 1):
+        print_model_range(index, model[index])
+    print_card(card, fit)
+
+
+# ------------------------------------------------------------------------------
 # agreement with the transistors
 # ------------------------------------------------------------------------------
 
 def check():
     check_inputs()
     plan = sweep_plan()
-
-    # transistor sweep alongside the block benches
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sweep_job = pool.submit(simulate, "transistor", SWEEP_DECK)
-        block_jobs = {name: pool.submit(simulate, name, deck) for name, deck in BLOCK_DECKS.items()}
-        blocks = {name: job.result() for name, job in block_jobs.items()}
-        card, fit = model_card(blocks)
-        run_model(pool, "model", plan, card).result()
-        sweep_job.result()
+    card, fit, schedule, model = model_sweep(plan)
+    simulate("transistor", SWEEP_DECK)
 
     noise_transistor = read_schedule(run_folder() / "transistor" / "schedule.txt",
                                      numbers=("noise_range0_v", "noise_range1_v"))
-    schedule, model = read_sweeps("model", plan, model_noise("model"))
     _, transistor = read_sweeps("transistor", plan,
                                 [noise_transistor["noise_range0_v"], noise_transistor["noise_range1_v"]])
     write_table(model, transistor)
@@ -501,11 +524,8 @@ def check():
         settle_model = settling(m, schedule, window)
         settle_transistor = settling(t, schedule, window)
 
-        print(f"model_noise_range{index}_uv = {m['noise'] * 1e6:.2f}")
-        print(f"model_span_range{index}_db = {m['span']:.3f}")
-        print(f"model_slope_range{index}_mv_db = {m['slope'] * 1e3:.4f}")
+        print_model_range(index, m)
         print(f"transistor_slope_range{index}_mv_db = {t['slope'] * 1e3:.4f}")
-        print(f"model_intercept_range{index}_dbv = {m['intercept']:.3f}")
         print(f"transistor_intercept_range{index}_dbv = {t['intercept']:.3f}")
         print(f"model_ripple_range{index}_mv = {m['ripple'] * 1e3:.3f}")
         print(f"transistor_ripple_range{index}_mv = {t['ripple'] * 1e3:.3f}")
@@ -533,19 +553,13 @@ def check():
 def records():
     check_inputs()
     plan = sweep_plan()
+    card, fit = characterise()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        block_jobs = {name: pool.submit(simulate, name, deck) for name, deck in BLOCK_DECKS.items()}
-        blocks = {name: job.result() for name, job in block_jobs.items()}
-        card, fit = model_card(blocks)
-
-        fine = dict(plan, step=str(RECORD_STEP_DB),
-                    levels=str(int(spice_number(plan["levels"]) * spice_number(plan["step"]) / RECORD_STEP_DB)))
-        jobs = [run_model(pool, "fine", fine, card)]
-        for frequency in RECORD_FREQUENCIES:
-            jobs.append(run_model(pool, f"band_{frequency / 1e6:g}mhz", band_plan(plan, frequency), card))
-        for job in jobs:
-            job.result()
+    fine = dict(plan, step=str(RECORD_STEP_DB),
+                levels=str(int(spice_number(plan["levels"]) * spice_number(plan["step"]) / RECORD_STEP_DB)))
+    run_model("fine", fine, card)
+    for frequency in RECORD_FREQUENCIES:
+        run_model(f"band_{frequency / 1e6:g}mhz", band_plan(plan, frequency), card)
 
     # conformance at fine steps
     _, fine_sweep = read_sweeps("fine", fine, model_noise("fine"))
@@ -579,8 +593,8 @@ def records():
 
 
 if __name__ == "__main__":
-    modes = {"check": check, "records": records}
+    modes = {"check": check, "card": card_figures, "records": records}
     mode = sys.argv[1] if len(sys.argv) > 1 else "check"
     if mode not in modes:
-        sys.exit(f"error: unknown mode {mode!r}; use check or records")
+        sys.exit(f"error: unknown mode {mode!r}; use check, card or records")
     main_guard(modes[mode])

@@ -2,6 +2,7 @@
 # test_model_fits.py  tests of the model bench fits and record scripts
 # ==============================================================================
 
+import os
 import shutil
 import subprocess
 import sys
@@ -98,9 +99,25 @@ def test_missing_block_figure_is_an_error():
 # record and plot scripts on bad inputs
 # ------------------------------------------------------------------------------
 
-def run_script(*arguments):
+def run_script(*arguments, environment=None):
     return subprocess.run([sys.executable, *map(str, arguments)], cwd=ROOT, capture_output=True, text=True,
-                          timeout=120)
+                          timeout=120, env=environment)
+
+
+@pytest.mark.parametrize("mode", ["check", "card", "records"])
+def test_bench_without_corner_header_fails(tmp_path, mode):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    done = run_script(ROOT / "model" / "model_bench.py", mode, environment=environment)
+    assert done.returncode == 2
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert not any(tmp_path.iterdir())
+
+
+def test_bench_unknown_mode_fails():
+    done = run_script(ROOT / "model" / "model_bench.py", "sweep")
+    assert done.returncode != 0
+    assert "unknown mode" in done.stderr
 
 
 def test_records_table_without_runs_fails(tmp_path):
