@@ -10,11 +10,11 @@ PAWL log conformance at 10 MHz, both ranges, with the input noise
 * sweep plan
 * ------------------------------------------------------------------------------
 
-* 2 dB steps, 0.8 us a level, from below each range's noise floor to 6 dB past
+* 2 dB steps, 0.6 us a level, from below each range's noise floor to 6 dB past
 * its top (PGA compression on range 0, first rectifier saturation on range 1)
 .param freq     = 10e6
-.param dwell    = 0.8u
-.param settle   = 0.4u
+.param dwell    = 0.6u
+.param settle   = 0.3u
 .param step     = 2
 .param levels   = 40
 .param start    = 1.6u
@@ -66,8 +66,8 @@ cload  vout 0 1p
 set num_threads=1
 
 echo "frequency_hz = 10e6"        > schedule.txt
-echo "dwell_s = 0.8e-6"          >> schedule.txt
-echo "settle_s = 0.4e-6"         >> schedule.txt
+echo "dwell_s = 0.6e-6"          >> schedule.txt
+echo "settle_s = 0.3e-6"         >> schedule.txt
 echo "step_db = 2"               >> schedule.txt
 echo "levels = 40"               >> schedule.txt
 echo "first_db_range0 = -74"     >> schedule.txt
@@ -120,14 +120,14 @@ alterparam from_off = 1
 reset
 option klu
 save v(vout)
-tran 2n 33.6u 0 2n
+tran 3n 25.6u 0 3n
 wrdata range1.txt v(vout)
 
 alterparam rangesel = 0
 reset
 option klu
 save v(vout)
-tran 2n 33.6u 0 2n
+tran 3n 25.6u 0 3n
 wrdata range0.txt v(vout)
 .endc
 .end

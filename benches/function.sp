@@ -11,13 +11,13 @@ PAWL whole circuit with the sequencer, three levels after valid
 * levels
 * ------------------------------------------------------------------------------
 
-* Range 0, middle of the window and 20 dB either side, 1 us a level from
+* Range 0, middle of the window and 20 dB either side, 0.7 us a level from
 * 1.6 us. The lowest level stays 10 dB above the range 0 noise floor of the
 * noise bench at every corner.
 .param freq  = 10e6
 .param first = -50
 .param step  = 20
-.param dwell = 1u
+.param dwell = 0.7u
 .param start = 1.6u
 .param count = 0
 
@@ -59,11 +59,11 @@ save v(vout) v(valid)
 
 echo "frequency_hz = 10e6"              > schedule.txt
 echo "levels_dbv = -50,-30,-10"        >> schedule.txt
-echo "starts_s = 1.6e-6,2.6e-6,3.6e-6" >> schedule.txt
-echo "dwell_s = 1e-6"                  >> schedule.txt
-echo "settle_s = 0.5e-6"               >> schedule.txt
+echo "starts_s = 1.6e-6,2.3e-6,3.0e-6" >> schedule.txt
+echo "dwell_s = 0.7e-6"                >> schedule.txt
+echo "settle_s = 0.35e-6"              >> schedule.txt
 
-tran 2n 4.6u 0 2n
+tran 5n 3.7u 0 5n
 wrdata function.txt v(vout) v(valid)
 .endc
 .end

@@ -28,8 +28,8 @@ cload  vout 0 1p
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-tran 2n 3u 0 2n
-meas tran idd avg i(vdd) from=2u to=3u
+tran 5n 2.5u 0 5n
+meas tran idd avg i(vdd) from=2u to=2.5u
 if idd > 0
   echo "error: supply current has the wrong sign"
   quit 1

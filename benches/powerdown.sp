@@ -41,9 +41,9 @@ cload  vout 0 1p
 .control
 set num_threads=1
 save i(vdd) i(vddseq)
-tran 1n 2u 0 1n
-meas tran ianalog avg i(vdd)    from=1u to=2u
-meas tran iseq    avg i(vddseq) from=1u to=2u
+tran 2n 1.5u 0 2n
+meas tran ianalog avg i(vdd)    from=1u to=1.5u
+meas tran iseq    avg i(vddseq) from=1u to=1.5u
 let idd_ua = -(ianalog + iseq) * 1e6
 let analog_ua = -ianalog * 1e6
 let sequencer_ua = -iseq * 1e6

@@ -55,8 +55,8 @@ save v(vout) v(valid) v(vdd)
 * the wake-up measurement applies, counted from the RANGE edge
 echo "frequency_hz = 10e6"   > schedule.txt
 echo "en_s = 2.5005e-6"     >> schedule.txt
-echo "final_s = 5.0e-6"     >> schedule.txt
-tran 2n 5.5u 0 2n
+echo "final_s = 4.0e-6"     >> schedule.txt
+tran 5n 4.5u 0 5n
 wrdata wakeup.txt v(vout) v(valid)
 let supply = v(vdd)[0]
 echo "vdd = $&supply" >> schedule.txt

@@ -6,13 +6,15 @@ PAWL response at 2 MHz and 20 MHz, range 0
 .include benches/if_source.inc
 .include spice/pawl_analog.spice
 
-* 6 dB steps over the range 0 conformance sweep, 1 us a level
+* 6 dB steps from -70 to -22 dBV, 1 us a level. The 20 MHz loss is largest in
+* the lower half of the range 0 window, and the top levels only dilute the
+* slope. The 2 MHz run takes a 5 ns step, 100 points a cycle.
 .param freq   = 2e6
 .param dwell  = 1u
 .param step   = 6
-.param levels = 13
+.param levels = 9
 .param start  = 1.6u
-.param first  = -76
+.param first  = -70
 
 vdd    vdd 0 {vdd}
 vss    vss 0 0
@@ -40,16 +42,16 @@ echo "frequency_hz = 2e6"        >> schedule.txt
 echo "dwell_s = 1e-6"            >> schedule.txt
 echo "settle_s = 0.5e-6"         >> schedule.txt
 echo "step_db = 6"               >> schedule.txt
-echo "levels = 13"               >> schedule.txt
-echo "first_db_range0 = -76"     >> schedule.txt
+echo "levels = 9"                >> schedule.txt
+echo "first_db_range0 = -70"     >> schedule.txt
 echo "start_s = 1.6e-6"          >> schedule.txt
 
-tran 2n 14.6u 0 2n
+tran 5n 10.6u 0 5n
 wrdata resp_2mhz.txt v(vout)
 
 alterparam freq = 20e6
 reset
-tran 1n 14.6u 0 1n
+tran 1n 10.6u 0 1n
 wrdata resp_20mhz.txt v(vout)
 .endc
 .end

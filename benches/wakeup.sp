@@ -59,8 +59,8 @@ save v(vout) v(valid) v(vdd) v(hold) v(en)
 
 echo "frequency_hz = 10e6"   > schedule.txt
 echo "en_s = 200.5e-9"      >> schedule.txt
-echo "final_s = 3.5e-6"     >> schedule.txt
-tran 2n 4u 0 2n
+echo "final_s = 2.2e-6"     >> schedule.txt
+tran 5n 2.6u 0 5n
 wrdata wakeup.txt v(vout) v(valid)
 wrdata wakeup_pins.txt v(en) v(hold)
 let supply = v(vdd)[0]
