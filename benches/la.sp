@@ -76,7 +76,16 @@ set num_threads=1
 * current, gain and bandwidth
 * ------------------------------------------------------------------------------
 
+* Newton and gmin stepping fail at ss and -40 C, and the transient fallback
+* would leave the bias state unconfirmed, so the operating point comes from
+* adaptive source stepping. The ac and tran runs repeat it under the same
+* options, and options do not outlive a reset.
+option sparse gminsteps=0 srcsteps=1 itl2=500
 op
+if v(xbias.vng) < 0.3
+  echo "error: the bias cell is off at the operating point"
+  quit 1
+end
 let la_ua = -i(vdd_la)*1e6
 print la_ua
 
@@ -109,8 +118,12 @@ print bandwidth_mhz
 * limit at large input
 * ------------------------------------------------------------------------------
 
-save v(out_p) v(out_n) v(in_p) v(in_n)
+save v(out_p) v(out_n) v(in_p) v(in_n) v(xbias.vng)
 tran 0.5n 2u 0 0.5n
+if v(xbias.vng)[0] < 0.3
+  echo "error: the bias cell is off at the start of the limit run"
+  quit 1
+end
 linearize v(out_p) v(out_n) v(in_p) v(in_n)
 let vo = v(out_p) - v(out_n)
 let vi = v(in_p) - v(in_n)
@@ -126,8 +139,13 @@ print limit_mv input_mv
 * 0.5 us levels of the drive, for the limiter shape of the detector model.
 alterparam curve = 1
 reset
-save v(next_p) v(next_n) v(in_p) v(in_n)
+option sparse gminsteps=0 srcsteps=1 itl2=500
+save v(next_p) v(next_n) v(in_p) v(in_n) v(xbias.vng)
 tran 0.5n 4u 0 0.5n
+if v(xbias.vng)[0] < 0.3
+  echo "error: the bias cell is off at the start of the transfer curve"
+  quit 1
+end
 linearize v(next_p) v(next_n) v(in_p) v(in_n)
 let vo = v(next_p) - v(next_n)
 let vi = v(in_p) - v(in_n)

@@ -102,7 +102,16 @@ set num_threads=1
 * current and gain
 * ------------------------------------------------------------------------------
 
+* Newton and gmin stepping fail at -40 C on the tt and ss corners, and the
+* transient fallback would leave the bias state unconfirmed, so the operating
+* point comes from adaptive source stepping. The ac and tran runs repeat it
+* under the same options.
+option sparse gminsteps=0 srcsteps=1 itl2=500
 op
+if v(xbias0.vng) < 0.3 | v(xbias1.vng) < 0.3
+  echo "error: a bias cell is off at the operating point"
+  quit 1
+end
 let pga_ua = -i(vdd_pga)*1e6
 let vb_pga_v = v(vb_pga0)
 print pga_ua vb_pga_v
@@ -119,8 +128,12 @@ print gain_range0_db gain_range1_db ratio_db
 * range 0 compression
 * ------------------------------------------------------------------------------
 
-save v(op0) v(on0) v(sp_0) v(sn_0) i(vr0)
+save v(op0) v(on0) v(sp_0) v(sn_0) i(vr0) v(xbias0.vng)
 tran 0.5n 4u 0 0.5n
+if v(xbias0.vng)[0] < 0.3
+  echo "error: the bias cell is off at the start of the compression run"
+  quit 1
+end
 linearize v(op0) v(on0) v(sp_0) v(sn_0) i(vr0)
 let vd = v(op0)-v(on0)
 let vs = vd*sin(6.283185307e7*time)

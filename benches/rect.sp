@@ -67,12 +67,33 @@ cload  vout 0 1p
 
 .control
 set num_threads=1
+
+* ------------------------------------------------------------------------------
+* standing current
+* ------------------------------------------------------------------------------
+
+* Newton and gmin stepping fail at ss and -40 C, and the transient fallback
+* would leave the bias state unconfirmed, so the operating point comes from
+* adaptive source stepping. The tran run repeats it under the same options.
+option sparse gminsteps=0 srcsteps=1 itl2=500
 op
+if v(xbias.vng) < 0.3
+  echo "error: the bias cell is off at the operating point"
+  quit 1
+end
 let rect_ua = (i(vsense) - i(vdd_r))*1e6
 print rect_ua
 
-save i(vsense) v(isum) v(in_p) v(in_n)
+* ------------------------------------------------------------------------------
+* step and knee
+* ------------------------------------------------------------------------------
+
+save i(vsense) v(isum) v(in_p) v(in_n) v(xbias.vng)
 tran 1n 9u 0 1n
+if v(xbias.vng)[0] < 0.3
+  echo "error: the bias cell is off at the start of the level run"
+  quit 1
+end
 linearize i(vsense) v(isum) v(in_p) v(in_n)
 let sense = i(vsense)
 

@@ -51,6 +51,17 @@ xl_cm_gs  cm_gs cm_gs 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.5 ad=0.522 as=0.
 * pin to the RBIAS node gives the loop gain as T = H / (1 - H).
 .control
 set num_threads=1
+
+* Newton and gmin stepping fail at ss and -40 C, and the transient fallback
+* would leave the bias state unconfirmed, so the operating point comes from
+* adaptive source stepping. The ac run repeats it under the same options.
+option sparse gminsteps=0 srcsteps=1 itl2=500
+op
+if v(xbias.vng) < 0.3
+  echo "error: the bias cell is off at the operating point"
+  quit 1
+end
+
 save v(vref) v(xbias.vfb)
 ac dec 50 1k 1g
 

@@ -23,7 +23,7 @@ xrep_pout  rep_la rep_pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=
 * about 30 kohm, LA margin, 0.30 V at 10 uA
 xrep_rla   rep_la rep_gs vss sky130_fd_pr__res_high_po w=0.35 l=29.5
 * LA pair-device unit at its own density
-xrep_pair  rep_gs rep_gs vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xrep_pair  rep_gs rep_gs vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.6 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * I_REF from pawl_bias feeds the PGA replica, so the margin is VREF times the
 * ratio of this resistor to R_BIAS and holds at every corner. The PGA sources
@@ -64,9 +64,9 @@ xpga_pout  vb_pga pga_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.
 * ------------------------------------------------------------------------------
 
 * 6 Mohm in all, taps at the typical vb_pga and vb_la
-xdiv_top   vdd vb_pga vss sky130_fd_pr__res_high_po w=0.35 l=1366
-xdiv_mid   vb_pga vb_la vss sky130_fd_pr__res_high_po w=0.35 l=1034
-xdiv_bot   vb_la vss vss sky130_fd_pr__res_high_po w=0.35 l=3600
+xdiv_top   vdd vb_pga vss sky130_fd_pr__res_high_po w=0.35 l=1440
+xdiv_mid   vb_pga vb_la vss sky130_fd_pr__res_high_po w=0.35 l=1060
+xdiv_bot   vb_la vss vss sky130_fd_pr__res_high_po w=0.35 l=3500
 
 * ------------------------------------------------------------------------------
 * power-down switches
