@@ -1278,3 +1278,90 @@ temperatures. All are schematic figures.
 The time constant stays under its 80 ns row at 85 °C. The PGA margin of the same bias run holds within
 2 mV over temperature, because its replica resistor is res_high_po as well and sees I_REF, which shows
 that the ratios still cancel the coefficient where both resistors are of one type.
+
+
+2.12 Time steps and lengths of the whole-circuit transients
+-----------------------------------------------------------
+
+Each whole-circuit transient was run at tt_27c_1v80 and ff_85c_1v62 by ``signoff sim signoff/pawl.toml``
+on the circuits of commit 26cbf19 with Magic's netlist of the core. The deck that signoff wrote for each
+run was then edited to a longer maximum step, shorter dwells or a shorter run, and run again by hand in a
+copy of its folder with signoff's .spiceinit and the bench's own measurement. A setting was kept where
+every figure of the bench moved by less than a tenth of its row's margin at both corners. The wakeup
+bench was compared over its whole grid of 12 cases at each corner. The settings kept and the largest move
+of each bench are given in the following table. The margins are those of the figures before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 34 22
+
+   * - Bench
+     - Before and after
+     - Largest move, tt / ff_85c_1v62
+     - Tenth of the margin
+   * - conformance
+     - 2 ns, 0.8 µs a level, 33.6 µs; now 3 ns, 0.6 µs a level with 0.3 µs to settle, 25.6 µs
+     - range shift -0.015 / -0.023 dB, intercepts 0.003 to 0.032 dB, slopes 0.06 %, spans and noise
+       unchanged
+     - range shift 0.071 / 0.079 dB
+   * - wakeup
+     - 2 ns, 4 µs, final value from 3.5 µs; now 5 ns, 2.6 µs, final value from 2.2 µs
+     - settling -3.1 / +1.7 ns, VALID margin +3.2 / -1.7 ns, VALID time 0.4 ns
+     - VALID margin 8.7 / 12.9 ns
+   * - function
+     - 2 ns, 1 µs a level, 4.6 µs; now 5 ns, 0.7 µs a level with 0.35 µs to settle, 3.7 µs
+     - level error +0.005 / -0.001 dB
+     - 0.025 / 0.077 dB
+   * - range_change
+     - 2 ns, 5.5 µs, final value from 5.0 µs; now 5 ns, 4.5 µs, final value from 4.0 µs
+     - settling -2.8 / -0.9 ns, VALID margin +2.7 / +1.0 ns, VALID clear +0.2 ns
+     - VALID margin 23 / 30 ns, clear 3.2 ns
+   * - power
+     - 2 ns, 3 µs, mean from 2 to 3 µs; now 5 ns, 2.5 µs, mean from 2 to 2.5 µs
+     - 0.0001 mW
+     - 0.12 mW
+   * - powerdown
+     - 1 ns, 2 µs, mean from 1 to 2 µs; now 2 ns, 1.5 µs, mean from 1 to 1.5 µs
+     - +0.0007 µA
+     - 0.17 µA
+   * - response
+     - 13 levels from -76 dBV, 2 MHz at 2 ns and 20 MHz at 1 ns, 14.6 µs; now 9 levels from -70 dBV,
+       2 MHz at 5 ns and 20 MHz at 1 ns, 10.6 µs
+     - flatness -0.10 / -0.05 dB, the 2 MHz slope 2.6 % and 2.7 % higher without the two levels under
+       the floor
+     - 0.23 / 0.11 dB of the missed stretch margin
+   * - reading
+     - unchanged, 2 ns and 0.8 µs a level
+     - a 5 ns step moved the reading error by +0.13 / +0.09 dB and the temperature move by +0.09 /
+       +0.17 dB
+     - 0.092 dB of the reading error at tt
+
+Three settings were tried and not kept. A 5 ns step with 0.8 µs a level in the conformance deck moved
+the range shift at ff_85c_1v62 by +0.32 dB and took its range 0 span from 56 to 54 dB, under the 55 dB
+own row, because the compressed top of range 0 is sampled too coarsely there. A 4 ns step with 0.6 µs a
+level moved the range shift at tt by -0.076 dB, just past a tenth of its margin. The response with 7
+levels at 12 dB steps missed the level of the largest loss at ff_85c_1v62 and read 1.37 dB instead of
+2.11 dB. The model bench reads its sweep plan from the conformance deck, so its transistor and model
+sweeps take the new dwell too, and its model sweep keeps its own step of 256 points a cycle. Every deck
+saves only the nodes that its measurement or the datasheet figures read.
+
+
+2.14 Block bench operating points and the LA replica
+----------------------------------------------------
+
+At ss_n40c_1v62, and at tt at -40 °C for the PGA, the la, pga, rect and stability benches reached their
+operating point only through ngspice's transient fallback, after gmin and source stepping had failed.
+Each deck now takes its operating point from adaptive source stepping, as the conformance and noise decks
+do, and stops with an error when the bias cell is off at that point or at the first point of its
+transient. ``signoff sim`` of each bench at the four corners, and of the PGA at -40 °C and 85 °C, gave no
+fallback in any run log. The figures moved by at most 0.001 dB of gain, 0.0008 dB of compression and
+0.001° of phase margin, since the fallback had found the same state.
+
+The LA replica in pawl_cmref was 1.8 by 0.5 µm while the LA pair unit is 2.6 by 0.6 µm, so the row
+``bias_la_margin`` understated the margin of the real pair. The replica is now the pair unit. Its VGS falls
+by 29 to 33 mV over the four corners and vb_la follows it down, from 1.079 V to 1.050 V at tt, so the row
+moves by only 2 to 3 mV (0.309 V at tt and 0.228 V at ss_n40c_1v62 in the bias bench). The LA bench then
+loses 0.03 to 0.08 dB of stage gain and about 1 % of tail current from the lower headroom, 15.34 dB at tt
+and 14.73 dB at ff_85c_1v62 against its 14.5 dB row. The always-on divider that holds vb_la and vb_pga in
+power-down was retapped to the new typical values, 1.050 V and 1.368 V at 1.8 V, with the same 6 Mohm.
+These moves reach the whole-circuit figures of the CI run in the README.

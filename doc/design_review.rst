@@ -310,3 +310,97 @@ belong to the reading and mixer parts that follow, and stand as such until those
      - serious
      - Not built yet. It belongs to the mixer-mode runs.
      - none yet
+
+4. Findings after the fourth corner
+===================================
+
+The build of the fourth corner was run again from a clean clone on two machines, and its netlists, pending
+list and logs were read. The plan's sections on CI time and on the drawn macro were then read by a
+reviewer who had no part in them. The findings are listed in the following table with what the design
+does about each. Findings marked as not built yet belong to the drawn signal path and the reading's
+mismatch budget, and stand as such until those parts land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - CI took 14 129 s of CPU on the reference machine and 31 385 s on a slower one, past what a 2-core
+       machine can run in CI's time limit.
+     - serious
+     - The levers of the plan's section on CI time, taken in its order: the model bench runs its
+       simulations one after another, the wake-up rows share the own grid's runs, the model's planted
+       fault is aimed at the short ``model_card`` bench, the transients run with the time steps and
+       lengths of design notes 2.12, the response takes 9 levels, and the core's parallel fingers are
+       merged (design notes 2.13).
+     - CI CPU time and the speed probe's factor in the README, section 4
+   * - D2
+     - A budget as a ratio to ``make detect`` grows as blocks are drawn.
+     - serious
+     - The budget is set in reference-machine seconds through the speed probe.
+     - README, section 4
+   * - D3
+     - Fingers merged with nf, or with m alone, change the threshold shift or copy one random draw.
+     - moderate
+     - Each merged device is written at the finger's width with m and mult both at the finger count,
+       with its junction areas summed by node. Every figure at four corners and the mean and sigma over
+       30 samples were compared with Magic's own netlist before the merge was used (design notes 2.13).
+     - ``tests/test_merge_fingers.py``, design notes 2.13
+   * - D4
+     - R_BIAS far from the bias pass device adds a track to the loop's second pole.
+     - moderate
+     - Not built yet. It belongs to the drawn summing resistor block.
+     - none yet
+   * - D5
+     - The planted fault rout_half would miss a drawn summing resistor.
+     - moderate
+     - The fault now fails the model's slope row on the short ``model_card`` bench. The layout half of
+       the fix belongs to the drawn summing resistor block, not built yet.
+     - the fault check of ``signoff/pawl.toml``
+   * - D6
+     - The la, pga, rect and stability benches found their operating point at ss only through the
+       transient fallback.
+     - moderate
+     - Each deck takes its operating point from adaptive source stepping and stops when the bias cell is
+       off there or at the start of its transient. No run log at the four corners, nor of the PGA at
+       -40 °C, shows the fallback (design notes 2.14).
+     - those benches' run logs at four corners
+   * - D7
+     - The pending reason of the slope's mismatch gave the figures of an older build.
+     - moderate
+     - Every pending reason gives the figures of the run that it names.
+     - ``signoff/pending`` against the CI log
+   * - D8
+     - The datasheet's transfer figure left out ff_85c_1v62.
+     - moderate
+     - Every datasheet figure shows the four sign-off corners.
+     - ``make datasheet-figures``
+   * - D9
+     - The LA replica in pawl_cmref did not match the LA pair unit.
+     - low
+     - The replica is the pair unit, 2.6 by 0.6 µm. vb_la falls by about 30 mV, and the always-on divider
+       is retapped to the new typical vb_la and vb_pga (design notes 2.14).
+     - ``bias_la_margin`` row at four corners
+   * - D10
+     - The temperature-compensated summing resistor was not built, and ngspice gives res_xhigh_po no
+       coefficient and no noise.
+     - serious
+     - Not built yet. It belongs to the drawn summing resistor block.
+     - ``pawl_res_unit`` in the pending list
+   * - D11
+     - The 20 MHz response reads up to 5.5 dB below the 2 MHz response.
+     - moderate
+     - Not built yet. The reading against IF frequency belongs to the drawn signal path's datasheet.
+     - ``response_20mhz_vs_2mhz`` stretch row
+   * - D12
+     - The mid-range reading scatters with a sigma of 2.65 dB in mismatch, about half of it from a
+       standing offset at zero signal.
+     - serious
+     - Not built yet. It belongs to the reading's mismatch budget, which covers the zero-signal VOUT and
+       the slope.
+     - ``slope_mismatch`` in the pending list

@@ -21,8 +21,10 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ("tt_27c_1v80", "ss_n40c_1v62", "ff_85c_1v98")
-COLORS  = {"tt_27c_1v80": "tab:green", "ss_n40c_1v62": "tab:blue", "ff_85c_1v98": "tab:red"}
+CORNERS = ("tt_27c_1v80", "ss_n40c_1v62", "ff_85c_1v98", "ff_85c_1v62")
+COLORS  = {"tt_27c_1v80": "tab:green", "ss_n40c_1v62": "tab:blue", "ff_85c_1v98": "tab:red",
+           "ff_85c_1v62": "tab:orange"}
+WAKEUP  = "count_{count}_position_0.5_rangesel_0"
 SAMPLES = 10
 DPI     = 100
 
@@ -111,18 +113,21 @@ def plot_transfer(spec, out):
 
 
 def plot_wakeup(spec, out):
-    figure, axes = plt.subplots(2, 1, figsize=(6, 4), dpi=DPI, sharex=True, height_ratios=(2, 1))
-    for count, style in ((0, "-"), (15, "--")):
-        folder = spec / "wakeup" / f"tt_27c_1v80_count_{count}"
-        time, (vout, valid) = read_columns(folder / "wakeup.txt", 2)
-        pin_time, (enable, hold) = read_columns(folder / "wakeup_pins.txt", 2)
-        axes[0].plot(time * 1e6, vout, style, color="tab:green", label=f"VOUT, COUNT {count}")
-        axes[1].plot(pin_time * 1e6, enable, style, color="0.5", label=f"EN, COUNT {count}" if count == 0 else None)
-        axes[1].plot(pin_time * 1e6, hold, style, color="tab:orange", label=f"HOLD, COUNT {count}")
-        axes[1].plot(time * 1e6, valid, style, color="tab:purple", label=f"VALID, COUNT {count}")
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.4), dpi=DPI, sharex=True, height_ratios=(2, 1))
+    for corner in CORNERS:
+        for count, style in ((0, "-"), (15, "--")):
+            folder = spec / "wakeup" / f"{corner}_{WAKEUP.format(count=count)}"
+            time, (vout, valid) = read_columns(folder / "wakeup.txt", 2)
+            axes[0].plot(time * 1e6, vout, style, color=COLORS[corner], label=f"{corner}, COUNT {count}")
+            if corner != "tt_27c_1v80":
+                continue
+            pin_time, (enable, hold) = read_columns(folder / "wakeup_pins.txt", 2)
+            axes[1].plot(pin_time * 1e6, enable, style, color="0.5", label=f"EN, COUNT {count}" if count == 0 else None)
+            axes[1].plot(pin_time * 1e6, hold, style, color="tab:orange", label=f"HOLD, COUNT {count}")
+            axes[1].plot(time * 1e6, valid, style, color="tab:purple", label=f"VALID, COUNT {count}")
     axes[0].set_ylabel("VOUT (V)")
-    axes[0].set_title("Wake-up at mid range, tt_27c_1v80, extracted core", fontsize=9)
-    axes[0].legend(fontsize=6)
+    axes[0].set_title("Wake-up at mid range 0, extracted core; pins at tt_27c_1v80", fontsize=9)
+    axes[0].legend(fontsize=6, ncol=2)
     axes[1].set_ylabel("pins (V)")
     axes[1].set_xlabel("time (µs)")
     axes[1].legend(fontsize=6, ncol=3)
