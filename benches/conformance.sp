@@ -120,14 +120,14 @@ alterparam from_off = 1
 reset
 option klu
 save v(vout)
-tran 3n 25.6u 0 3n
+tran 2n 25.6u 0 2n
 wrdata range1.txt v(vout)
 
 alterparam rangesel = 0
 reset
 option klu
 save v(vout)
-tran 3n 25.6u 0 3n
+tran 2n 25.6u 0 2n
 wrdata range0.txt v(vout)
 .endc
 .end

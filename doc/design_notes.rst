@@ -1300,8 +1300,8 @@ of each bench are given in the following table. The margins are those of the fig
      - Largest move, tt / ff_85c_1v62
      - Tenth of the margin
    * - conformance
-     - 2 ns, 0.8 µs a level, 33.6 µs; now 3 ns, 0.6 µs a level with 0.3 µs to settle, 25.6 µs
-     - range shift -0.015 / -0.023 dB, intercepts 0.003 to 0.032 dB, slopes 0.06 %, spans and noise
+     - 2 ns, 0.8 µs a level, 33.6 µs; now 2 ns, 0.6 µs a level with 0.3 µs to settle, 25.6 µs
+     - range shift -0.013 / -0.014 dB, intercepts 0.001 to 0.014 dB, slopes 0.03 %, spans and noise
        unchanged
      - range shift 0.071 / 0.079 dB
    * - wakeup
@@ -1336,14 +1336,83 @@ of each bench are given in the following table. The margins are those of the fig
        +0.17 dB
      - 0.092 dB of the reading error at tt
 
-Three settings were tried and not kept. A 5 ns step with 0.8 µs a level in the conformance deck moved
+Four settings were tried and not kept. A 5 ns step with 0.8 µs a level in the conformance deck moved
 the range shift at ff_85c_1v62 by +0.32 dB and took its range 0 span from 56 to 54 dB, under the 55 dB
 own row, because the compressed top of range 0 is sampled too coarsely there. A 4 ns step with 0.6 µs a
-level moved the range shift at tt by -0.076 dB, just past a tenth of its margin. The response with 7
+level moved the range shift at tt by -0.076 dB, just past a tenth of its margin. A 3 ns step with 0.6 µs
+a level moved no figure by more than 0.032 dB on the circuits of commit 26cbf19, but on the circuits with
+the LA replica of 2.14 it let one more 2 dB point into the range 1 window at tt, whose error against the
+line was 0.997 dB, and the range shift there read 20.50 dB against 20.27 dB at 2 ns. The conformance
+deck therefore keeps its 2 ns step and only the dwell is shortened. On those circuits the 2 ns deck with
+0.6 µs a level moved the range shift by at most 0.019 dB and the intercepts by at most 0.03 dB from the
+deck with 0.8 µs a level at the four corners, with the same spans. The response with 7
 levels at 12 dB steps missed the level of the largest loss at ff_85c_1v62 and read 1.37 dB instead of
 2.11 dB. The model bench reads its sweep plan from the conformance deck, so its transistor and model
 sweeps take the new dwell too, and its model sweep keeps its own step of 256 points a cycle. Every deck
 saves only the nodes that its measurement or the datasheet figures read.
+
+
+2.13 Core netlist with merged fingers
+-------------------------------------
+
+Magic's extraction of pawl_core lists 495 MOS fingers, and every whole-circuit run evaluates each of them.
+``make extract`` writes Magic's netlist through ``signoff extract`` and ``scripts/merge_fingers.py``
+writes each group of parallel fingers (same model, gate, bulk, width, length and channel nodes) as one of
+102 devices at the finger's width with m and mult both set to the finger count, as the kit's schematic
+symbols write a multi-finger device. The kit scales a device's threshold shift with its width and its
+random part by 1/sqrt(l w mult), so the merged device keeps both. Junction areas and perimeters are summed
+by node and shared evenly, since Magic puts a net's whole area on one finger. Resistors, capacitors and
+wiring capacitance are copied unchanged. The benches simulate that netlist through signoff's
+``extracted`` key, and LVS and DRC of the core stay on Magic's own extraction in its configuration.
+
+The merge was compared with Magic's netlist before it was used. ``signoff sim`` ran the benches that hold
+the core (conformance, wakeup, function, range_change, reading, power, powerdown, noise, model,
+model_card and response) at the four corners on both netlists, and the conformance bench in 30 mismatch
+samples at tt on both. The circuits were those of 2.14, with the deck settings of 2.12 except that the
+conformance deck still ran at 3 ns. The largest moves are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Largest move, merged less Magic's
+     - Tenth of the margin there
+   * - Range shift
+     - -0.032 dB (tt)
+     - 0.047 dB
+   * - Spans with the noise, slopes
+     - none, at most 0.02 %
+     - 0.1 dB (own row, ff_85c_1v62), 0.22 mV/dB
+   * - Wake-up settling and VALID margin
+     - 1.3 ns (ss_n40c_1v62, COUNT 15)
+     - 4.5 ns
+   * - Level error after VALID
+     - +0.0026 dB (ss_n40c_1v62)
+     - 0.0069 dB
+   * - Model agreement
+     - -0.029 dB (ss_n40c_1v62 and tt)
+     - 0.023 dB (ss_n40c_1v62)
+   * - Model slope, intercept and slope difference
+     - 0.0004 mV/dB, 0.004 dB, 0.036 %
+     - 0.22 mV/dB, 0.03 dB, 0.41 %
+   * - Reading error and moves
+     - 0.032 dB (supply move, ss_n40c_1v62)
+     - 0.066 dB (reading error at tt)
+   * - Noise, power, power-down current, 20 MHz response
+     - 0.16 µV, 0.0001 mW, 0.00004 µA, 0.007 dB
+     - 4 µV, 0.12 mW, 0.15 µA, stretch row
+
+One figure moved past a tenth of its margin. The model agreement at ss_n40c_1v62 fell from 0.775 dB to
+0.746 dB, 0.006 dB past a tenth of its margin, toward the safe side. It is the largest single difference
+over the 80 sweep points, and the transistor sweep moved by 0.03 dB at that level while the fitted lines
+of the same sweep moved by less than 0.01 dB. Over the 30 samples every mean of the two netlists lay within
+twice its standard error and every sigma ratio within 1 ± 0.37, twice the standard error of the ratio.
+The range shift read 20.28 ± 0.25 dB on Magic's netlist and 20.22 ± 0.23 dB merged, the range 0 slope
+10.19 ± 0.47 and 10.16 ± 0.47 mV/dB, and the range 0 span with the noise 62.8 ± 1.9 and 63.3 ± 2.0 dB.
+The only sigma outside that band is that of the range 0 span without the noise, 2.9 against 4.2 dB,
+which is no row and moves in 2 dB steps. The 84 corner runs took 3527 s on Magic's netlist and 1673 s
+merged, summed from the run folders with the two runs side by side, and a wakeup run fell from 25 to 9 s.
 
 
 2.14 Block bench operating points and the LA replica
