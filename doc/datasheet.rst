@@ -435,10 +435,11 @@ noise floor at every corner. The wake-up and EN to VALID rows use the middle of 
 ------------
 
 The conformance bench runs ten fixed-seed mismatch samples at tt_27c_1v80 in the CI run of commit
-c4967ca, for the rows ``log_conformance_range0_mismatch`` and ``log_conformance_range1_mismatch``. Every
-sample keeps 62 dB or more on range 0 and 60 dB or more on range 1 with the noise counted, against the
-limit of 50 dB. The spread of its figures over the samples is given in the following table, written by
-``scripts/datasheet_figures.py`` from that run.
+779fcbd, for the rows ``log_conformance_range0_mismatch`` and ``log_conformance_range1_mismatch``. That
+run simulates the core with its parallel fingers merged (design notes 2.13), so its samples are other dies
+than those of earlier runs. Every sample keeps 60 dB or more on range 0 and 58 dB or more on range 1 with
+the noise counted, against the limit of 50 dB. The spread of its figures over the samples is given in the
+following table, written by ``scripts/datasheet_figures.py`` from that run.
 
 .. list-table::
    :header-rows: 1
@@ -450,43 +451,43 @@ limit of 50 dB. The spread of its figures over the samples is given in the follo
      - Greatest
      - Sigma
    * - Span with the noise, range 0 (dB)
-     - 62.00
-     - 63.60
-     - 66.00
-     - 1.26
-   * - Span with the noise, range 1 (dB)
      - 60.00
-     - 62.80
+     - 62.60
      - 66.00
-     - 1.69
+     - 1.65
+   * - Span with the noise, range 1 (dB)
+     - 58.00
+     - 62.40
+     - 64.00
+     - 2.27
    * - Slope, range 0 (mV/dB)
-     - 9.41
-     - 9.98
-     - 10.55
-     - 0.39
+     - 9.34
+     - 10.04
+     - 10.78
+     - 0.50
    * - Slope, range 1 (mV/dB)
-     - 9.35
-     - 9.94
-     - 10.55
-     - 0.39
+     - 9.25
+     - 9.99
+     - 10.79
+     - 0.53
    * - Intercept, range 0 (dBV)
-     - -100.56
-     - -95.50
-     - -91.45
-     - 3.30
+     - -99.64
+     - -94.36
+     - -85.51
+     - 4.18
    * - Intercept, range 1 (dBV)
-     - -120.96
-     - -115.69
-     - -111.37
-     - 3.32
+     - -120.40
+     - -114.67
+     - -105.55
+     - 4.42
    * - Range shift (dB)
-     - 19.91
-     - 20.19
-     - 20.42
-     - 0.18
+     - 19.88
+     - 20.31
+     - 20.76
+     - 0.32
 
-The equivalent input noise of the samples lies between 598 and 609 µV on range 0 and between 58.7 and
-60.8 µV on range 1. A separate run of the conformance bench in ten samples at ff_85c_1v62, outside CI and
+In the 30-sample comparison of design notes 2.13, the same bench gave a range 0 slope of 10.16 ± 0.47
+mV/dB and a range shift of 20.22 ± 0.23 dB on the merged netlist. A separate run of the conformance bench in ten samples at ff_85c_1v62, outside CI and
 on the same circuits, kept 54 to 58 dB on range 0 and 60 to 64 dB on range 1. Design notes 2.10 give its
 figures.
 
@@ -863,8 +864,9 @@ netlist with the kit's functional cell models and found no failure and no unknow
 =================
 
 The plots below were drawn by ``scripts/datasheet_figures.py`` (``make datasheet-figures``) from the run
-folders of the CI run of commit c4967ca, the run of section 4.1. They show tt_27c_1v80, ss_n40c_1v62 and
-ff_85c_1v98, and ff_85c_1v62 is not drawn. The first gives the error of each range against its own
+folders of the CI run of commit 779fcbd, whose figures the README's results table gives. They show the
+four sign-off corners. The tables of section 4.1 are those of the earlier CI run that they name. The
+first gives the error of each range against its own
 best-fit line at each corner, for the extracted transistors and for the model, with the noise counted.
 
 .. image:: figures/model_error.png
@@ -873,8 +875,8 @@ The transfer with the noise counted is plotted below for both ranges at each cor
 
 .. image:: figures/transfer.png
 
-The wake-up at mid range, tt_27c_1v80 and COUNT 0 and 15, is shown below with HOLD and VALID. EN rises
-at 0.2 µs.
+The wake-up at the middle of range 0 with COUNT 0 and 15 is shown below at each corner, with EN, HOLD
+and VALID at tt_27c_1v80. EN rises at 0.2 µs.
 
 .. image:: figures/wakeup.png
 

@@ -607,6 +607,16 @@ centred within 0.2 dB of 20 dB at tt, and the supply still moves it by about 0.5
 reading bench's nominal line of the datasheet's section 4.6 was taken with the 25.4 um arm, so on range 0
 it lies about 0.17 dB off the present tt fit.
 
+1.38 Conformance step against the span window
+---------------------------------------------
+
+A 5 ns step in the conformance deck took the range 0 span at ff_85c_1v62 from 56 to 54 dB, under its 55 dB
+own row, and a 3 ns step moved the range shift at tt by 0.23 dB on the circuits with the new LA replica.
+The cause is the same in both. The span is a run of 2 dB points, and a point whose error against the line
+lies near 1 dB enters or leaves the window with a few hundredths of a dB of change, which moves the fitted
+intercept by up to 0.3 dB. The deck keeps its 2 ns step, and only the dwell is shortened, which moved no
+span and no range shift by more than 0.02 dB at the four corners (2.12).
+
 2. Records
 ==========
 
@@ -1433,4 +1443,11 @@ moves by only 2 to 3 mV (0.309 V at tt and 0.228 V at ss_n40c_1v62 in the bias b
 loses 0.03 to 0.08 dB of stage gain and about 1 % of tail current from the lower headroom, 15.34 dB at tt
 and 14.73 dB at ff_85c_1v62 against its 14.5 dB row. The always-on divider that holds vb_la and vb_pga in
 power-down was retapped to the new typical values, 1.050 V and 1.368 V at 1.8 V, with the same 6 Mohm.
-These moves reach the whole-circuit figures of the CI run in the README.
+The lower LA gain reaches the whole-circuit figures. Against the CI run of commit 26cbf19, the CI run of
+commit 779fcbd reads a level error of 0.93 dB at ss_n40c_1v62 against 0.90 dB, a range shift there of
+20.21 dB against 20.05 dB, a range 0 span there of 62 dB against 64 dB, and a reading error at tt of
+0.83 dB against 0.58 dB. The conformance deck of 2.12 at its old dwell gave the same spans and range
+shifts on the new circuits within 0.02 dB, and the function deck at its old settings gave 0.924 dB at
+ss_n40c_1v62, so these moves come from the replica and not from the decks. The model agreement at
+ss_n40c_1v62 reads 0.80 dB against 0.77 dB, at the top of range 1, where the transistor sweep moved by
+0.03 dB with the deck and netlist changes together.

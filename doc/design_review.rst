@@ -227,8 +227,9 @@ belong to the reading and mixer parts that follow, and stand as such until those
    * - B2
      - The mid-range reading moves by more than 1 dB with supply and process against the datasheet line.
      - serious
-     - Not built yet. It belongs to the reading bench and its budget.
-     - none yet
+     - The reading bench holds the reading to the datasheet line, and its three rows stand in the pending
+       list. The budget that splits the reading into block terms is not built yet.
+     - ``reading_error``, ``reading_supply_move`` and ``reading_temperature_move`` rows
    * - B3
      - The slope spreads with a sigma of 3.4 % in mismatch and the range shift sits near 20.5 dB.
      - serious
@@ -277,8 +278,8 @@ belong to the reading and mixer parts that follow, and stand as such until those
    * - B11
      - Supply and temperature moves need readings that differ in one condition only.
      - serious
-     - Not built yet. It belongs to the reading bench.
-     - none yet
+     - The reading deck runs its own supply and temperature pairs at its corner's process.
+     - ``reading`` bench
    * - B12
      - A band edge that holds 20 MHz within 1 dB at ss leaves range 0 over 700 µV within the power budget.
      - serious

@@ -31,18 +31,23 @@ def main():
     parser.add_argument("--factor", type=float, default=1.0, help="speed probe factor to the reference machine")
     arguments = parser.parse_args()
 
-    groups = [folder for folder in (arguments.run / "spec", arguments.run / "faults") if folder.is_dir()]
+    # Each planted fault reruns its benches in a copy under faults/NAME/run/spec.
+    groups = [("spec", arguments.run / "spec")]
+    faults = arguments.run / "faults"
+    if faults.is_dir():
+        groups += [(f"fault {fault.name}", fault / "run" / "spec") for fault in sorted(faults.iterdir())]
+    groups = [(label, folder) for label, folder in groups if folder.is_dir()]
     if not groups:
         sys.exit(f"error: {arguments.run} has no spec or faults folder; run signoff run first")
 
     totals = collections.OrderedDict()
-    for group in groups:
+    for label, group in groups:
         for bench in sorted(path for path in group.iterdir() if path.is_dir()):
             runs = [folder for folder in bench.iterdir() if folder.is_dir()]
             times = [seconds for seconds in map(run_seconds, runs) if seconds is not None]
             if not times:
                 continue
-            key = f"{group.name}/{bench.name}"
+            key = f"{label}/{bench.name}"
             totals[key] = (len(times), sum(times) * arguments.factor)
 
     if not totals:

@@ -27,66 +27,72 @@ SystemVerilog holds the coupling nodes while the bias settles, releases them, an
 
 ## 1. Results
 
-The table below gives the figures of the CI run of commit a2c477b, one `signoff run signoff/pawl.toml` on
-a clean clone of this repository on an otherwise idle machine. It ended in SIGNOFF OPEN, with 53 of 57
-spec items met and the four reading and output-mirror rows missed, all four in the pending list, and 3 of
-3 planted faults caught. The view column says what was simulated. "Extracted" means the whole detector
-with the drawn limiting cascade (pawl_core) extracted with capacitance and the other blocks from their
-schematics, with junction areas and estimated wire loads. "Schematic" means a block bench on schematics
-alone. "Model" means the Verilog-A model's sweep held against the extracted transistor sweep, and
-"routed" the sequencer's netlist from the OpenROAD flow. The span, slope and range shift count the input
-noise as power, from a .noise estimate in the same deck. The typical value is that of tt_27c_1v80, and
-the worst value is taken over the four corners tt_27c_1v80, ss_n40c_1v62, ff_85c_1v98 and ff_85c_1v62,
-and over COUNT 0 and 15 where the row has both.
+The table below gives the figures of the CI run of commit 779fcbd, one `signoff run signoff/pawl.toml` on
+a clean clone of this repository with an empty HOME on an otherwise idle machine. It ended in SIGNOFF OPEN,
+with 53 of 57 spec items met and the four reading and output-mirror rows missed, all four in the pending
+list, and 3 of 3 planted faults caught. The view column says what was simulated. "Extracted" means the
+whole detector with the drawn limiting cascade (pawl_core) extracted with capacitance and its parallel
+fingers merged (design notes 2.13), and the other blocks from their schematics, with junction areas and
+estimated wire loads. "Schematic" means a block bench on schematics alone. "Model" means the Verilog-A
+model's sweep held against the extracted transistor sweep, and "routed" the sequencer's netlist from the
+OpenROAD flow. The span, slope and range shift count the input noise as power, from a .noise estimate in
+the same deck. The typical value is that of tt_27c_1v80, and the worst value is taken over the four
+corners tt_27c_1v80, ss_n40c_1v62, ff_85c_1v98 and ff_85c_1v62, and over COUNT 0 and 15 and both ranges
+where the row has them.
 
 | Figure                                         | Limit             | View        | Typical     | Worst                            |
 |------------------------------------------------|-------------------|-------------|-------------|----------------------------------|
 | Log conformance span with noise, range 0       | ≥ 50 dB           | extracted   | 62 dB       | 56 dB (ff_85c_1v62)              |
 | Log conformance span with noise, range 1       | ≥ 50 dB           | extracted   | 62 dB       | 60 dB (ff_85c_1v98)              |
 | Span with noise, either range (own rows)       | ≥ 55 dB           | extracted   | 62 dB       | 56 dB (ff_85c_1v62, range 0)     |
-| Span in 10 mismatch samples at tt, range 0 / 1 | ≥ 50 dB           | extracted   | —           | 60 / 60 dB                       |
-| Slope, range 0                                 | 7.5 to 12.5 mV/dB | extracted   | 10.11 mV/dB | 9.81 to 10.33 mV/dB              |
-| Slope, range 1                                 | 7.5 to 12.5 mV/dB | extracted   | 10.06 mV/dB | 9.82 to 10.22 mV/dB              |
-| Range shift                                    | 19 to 21 dB       | extracted   | 20.29 dB    | 19.79 to 20.33 dB                |
-| Whole-circuit level error after VALID          | ≤ 1 dB            | extracted   | 0.75 dB     | 0.90 dB (ss_n40c_1v62)           |
-| Wake-up, output within 1 dB                    | ≤ 2 µs            | extracted   | 1.53 µs     | 1.58 µs (ss_n40c_1v62, COUNT 15) |
+| Span in 10 mismatch samples at tt, range 0 / 1 | ≥ 50 dB           | extracted   | —           | 60 / 58 dB                       |
+| Slope, range 0                                 | 7.5 to 12.5 mV/dB | extracted   | 10.12 mV/dB | 9.88 to 10.34 mV/dB              |
+| Slope, range 1                                 | 7.5 to 12.5 mV/dB | extracted   | 10.07 mV/dB | 9.86 to 10.23 mV/dB              |
+| Range shift                                    | 19 to 21 dB       | extracted   | 20.27 dB    | 19.77 to 20.31 dB                |
+| Whole-circuit level error after VALID          | ≤ 1 dB            | extracted   | 0.74 dB     | 0.93 dB (ss_n40c_1v62)           |
+| Wake-up, output within 1 dB                    | ≤ 2 µs            | extracted   | 1.54 µs     | 1.58 µs (ss_n40c_1v62, COUNT 15) |
 | Enable to VALID                                | ≤ 2 µs            | extracted   | 1.77 µs     | 1.77 µs (COUNT 15)               |
-| VALID after settling, every case (own row)     | ≥ 0.15 µs         | extracted   | 0.24 µs     | 0.19 µs (ss_n40c_1v62)           |
-| Power-down current, clock running              | ≤ 2 µA            | extracted   | 0.30 µA     | 0.48 µA (ff_85c_1v98)            |
-| Active power at the top of range 0             | ≤ 5.2 mW          | extracted   | 3.97 mW     | typical only                     |
+| VALID after settling, every case (own row)     | ≥ 0.15 µs         | extracted   | 0.24 µs     | 0.20 µs (ss_n40c_1v62)           |
+| Power-down current, clock running              | ≤ 2 µA            | extracted   | 0.31 µA     | 0.48 µA (ff_85c_1v98)            |
+| Active power at the top of range 0             | ≤ 5.2 mW          | extracted   | 3.96 mW     | typical only                     |
 | Bias loop phase margin                         | ≥ 60°             | schematic   | 68.4°       | 67.7° (ss_n40c_1v62)             |
 | Bias start-up to 1 %                           | ≤ 0.5 µs          | schematic   | 0.11 µs     | 0.22 µs (ss_n40c_1v62)           |
 | Equivalent input noise, range 0 (own row)      | ≤ 700 µV          | extracted   | 603 µV      | 660 µV (ff_85c_1v98)             |
 | Equivalent input noise, range 1 (own row)      | ≤ 100 µV          | extracted   | 59.6 µV     | 68.8 µV (ff_85c_1v62)            |
-| 20 MHz against 2 MHz response (stretch)        | ≤ 1 dB            | extracted   | 3.31 dB     | 5.53 dB (ss_n40c_1v62), missed   |
-| Model agreement over both sweeps               | ≤ 1 dB            | model       | 0.59 dB     | 0.77 dB (ss_n40c_1v62)           |
-| Model slope difference (own row)               | ≤ 5 %             | model       | 0.40 %      | 0.91 % (ff_85c_1v98)             |
-| Model intercept difference (own row)           | ≤ 1 dB            | model       | 0.11 dB     | 0.66 dB (ff_85c_1v98)            |
-| Reading error against the nominal line (own)   | ≤ 1.5 dB          | extracted   | 0.58 dB     | 4.12 dB (ff_85c_1v62), pending   |
-| Reading move, 1.62 to 1.98 V (own)             | ≤ 0.5 dB          | extracted   | 2.21 dB     | 2.65 dB (ss_n40c_1v62), pending  |
-| Reading move, -40 to 85 °C (own)               | ≤ 0.5 dB          | extracted   | 1.48 dB     | 1.71 dB (ss_n40c_1v62), pending  |
+| 20 MHz against 2 MHz response (stretch)        | ≤ 1 dB            | extracted   | 3.13 dB     | 5.30 dB (ss_n40c_1v62), missed   |
+| Model agreement over both sweeps               | ≤ 1 dB            | model       | 0.56 dB     | 0.80 dB (ss_n40c_1v62)           |
+| Model slope difference (own row)               | ≤ 5 %             | model       | 0.36 %      | 0.93 % (ff_85c_1v98)             |
+| Model intercept difference (own row)           | ≤ 1 dB            | model       | 0.09 dB     | 0.66 dB (ff_85c_1v98)            |
+| Model slope from the model card alone (own)    | 7.5 to 12.5 mV/dB | model       | 10.09 mV/dB | 9.81 to 10.32 mV/dB              |
+| Reading error against the nominal line (own)   | ≤ 1.5 dB          | extracted   | 0.83 dB     | 4.29 dB (ff_85c_1v62), pending   |
+| Reading move, 1.62 to 1.98 V (own)             | ≤ 0.5 dB          | extracted   | 2.16 dB     | 2.68 dB (ss_n40c_1v62), pending  |
+| Reading move, -40 to 85 °C (own)               | ≤ 0.5 dB          | extracted   | 1.56 dB     | 1.73 dB (ss_n40c_1v62), pending  |
 | Output mirror move over supply (own)           | ≤ 0.5 %           | schematic   | 1.54 %      | 1.87 % (ss_n40c_1v62), pending   |
 | Sequencer bench failures, unknowns after reset | 0, 0              | RTL, routed | 0, 0        | —                                |
 | Sequencer route violations                     | 0                 | routed      | 0           | —                                |
 | Sequencer setup slack, hold slack, 5 % derate  | ≥ 0 ns            | routed      | —           | 22.54 ns, 0.143 ns               |
 
-`signoff run signoff/pawl_core.toml` signs off the drawn core alone at the four corners. In the same CI
-run it was DRC clean in KLayout and Magic, LVS matched 392 devices and 19 ports, the extraction found
+`signoff run signoff/pawl_core.toml` signs off the drawn core alone at the four corners, on Magic's own
+extraction. In the same CI run it was DRC clean in KLayout and Magic, LVS matched, the extraction found
 2112 fF of wiring, the cascade gain row held with 52.46 to 67.18 dB against 52 to 70 dB, and the planted
-layout fault was caught. That run also ended in SIGNOFF PASS, with a core area of 40 753 µm². The pending
-list `signoff/pending`, which CI prints, holds the reading rows, the output mirror's supply row, the
-temperature-compensated resistor cell and the slope's mismatch budget, each with its figure and reason,
-and any other failure fails CI. The 20 MHz stretch row gates
-nothing, and its figure is the price of the band edge that met the noise rows. The datasheet describes the
-design and gives every row at each corner, and the design notes hold the noise, band, crossing, model and
-seeded-transient records.
+layout fault was caught. That run ended in SIGNOFF PASS, with a core area of 40 753 µm². The pending list
+`signoff/pending`, which CI prints, holds the reading rows, the output mirror's supply row, the
+temperature-compensated resistor cell, the slope's mismatch budget and the centring of the range shift,
+each with its figure and reason, and any other failure fails CI. The 20 MHz stretch row gates nothing, and
+its figure is the price of the band edge that met the noise rows. Against the CI run of commit 26cbf19,
+the replica and divider change of design notes 2.14 moved the level error at ss_n40c_1v62 from 0.90 to
+0.93 dB, its range shift from 20.05 to 20.21 dB, its range 0 span from 64 to 62 dB and the reading error
+at tt from 0.58 to 0.83 dB, and the model agreement at ss_n40c_1v62 reads 0.80 dB against 0.77 dB (design
+notes 2.12 to 2.14). The datasheet describes the design, and the design notes hold the noise, band,
+crossing, model, time-step and netlist records.
 
 ## 2. Use
 
 These commands run from the repository root. `make detect` builds the sequencer and runs the whole detector
 with the sequencer at typical, printing the output at three input levels 20 dB apart and the error of the
 middle one. `make test` runs the measurement tests and signs off every configuration in `signoff/`.
-`make layout` draws the core into `build/layout/pawl_core.gds`, and `make layout-figure` renders its PNG.
+`make layout` draws the core into `build/layout/pawl_core.gds`, `make extract` writes its extraction with the parallel
+fingers merged, and `make layout-figure` renders its PNG.
 `make model` compiles the Verilog-A model with OpenVAF, and `make flow` places and routes the sequencer
 with the stock OpenROAD flow. `make datasheet-figures` draws the datasheet's plots from the run folders of
 the last `signoff run signoff/pawl.toml`.
@@ -125,13 +131,42 @@ the design is signed off. SIGNOFF OPEN means that every failure is listed in `si
 ## 4. Continuous integration
 
 `.ci/run` installs what it uses, runs `make detect` on the clean checkout, builds everything from source
-with `make all` (the sequencer, its synthesis, the core's GDS, the compiled model and the routed
-sequencer), runs `make test`, prints `signoff/pending`, and ends with its CPU time and its run time. The CI
-run of commit a2c477b on a clean clone took 2085 s and 12554 s of CPU time. Its spec check of
-`signoff/pawl.toml` took 1368 s and the fault check 522 s. The wakeup bench alone runs 56 cases, 14 at each
-corner. That run is over the budget of 30 minutes and 200 CPU-minutes on 8 cores, against 1428 s and
-8583 s for the CI run of commit c964cbf with the same benches less the reading bench and the output
-mirror's supply pair, and the CI time has to come down.
+with `make all` (the sequencer, its synthesis, the core's GDS and its merged extraction, the compiled model
+and the routed sequencer), runs `make test`, prints `signoff/pending`, and ends with its CPU time and its
+run time. The budget is 5 400 s of CPU for the whole of `.ci/run` on the reference machine of the plan's
+section on CI time, where the speed probe takes 17.0 s. A CPU time measured on another machine is turned
+into a reference-machine figure with the factor that the probe prints there, on the otherwise idle
+machine.
+
+The CI run of commit 779fcbd, on a clean clone with an empty HOME on an otherwise idle 8-core machine,
+took 633 s and 3455 s of CPU time. The speed probe took 18.2 s and 17.7 s there, a factor of 0.95, so that
+run costs about 3 280 s of CPU on the reference machine, within the budget. Its spec check of
+`signoff/pawl.toml` took 368 s and the fault check 119 s. The CI run of commit 26cbf19 took 14 129 s of CPU
+on the reference machine. The cost of each bench before and after is given in the following table, in
+reference-machine seconds. The figures before are those of the plan's section on CI time for commit
+26cbf19. The figures after are the summed run times of the run folders of the CI run of commit 779fcbd,
+written by `scripts/bench_cost.py` with the factor of 0.95.
+
+| Bench                 | Runs before | Seconds before | Runs after | Seconds after | Levers                                              |
+|-----------------------|-------------|----------------|------------|---------------|-----------------------------------------------------|
+| wakeup                | 56          | 4420           | 48         | 413           | locked rows on the own grid, 5 ns and 2.6 µs, merged core |
+| conformance           | 14          | 3657           | 14         | 828           | 0.6 µs a level, merged core                         |
+| planted faults        | 32          | 1450           | 9          | 311           | rout_half aimed at the model_card bench             |
+| model                 | 4           | 1264           | 4          | 401           | one simulation at a time, merged core               |
+| model_card            | —           | —              | 4          | 221           | new, block benches and the model sweep alone        |
+| response (stretch)    | 4           | 804            | 4          | 118           | 9 levels, 2 MHz at 5 ns                             |
+| powerdown             | 4           | 623            | 4          | 107           | 2 ns and 1.5 µs                                     |
+| reading               | 4           | 380            | 4          | 128           | merged core                                         |
+| function              | 4           | 351            | 4          | 48            | 5 ns, 0.7 µs a level, merged core                   |
+| range_change          | 4           | 332            | 4          | 55            | 5 ns and 4.5 µs, merged core                        |
+| pga                   | 12          | 275            | 12         | 260           | none                                                |
+| the rest              | 35          | about 260      | 31         | 147           | power at 5 ns and 2.5 µs, merged core               |
+| whole of `.ci/run`    |             | 14 129         |            | about 3 280   |                                                     |
+
+The time steps and lengths come from the comparisons of design notes 2.12, and the merged core from the
+comparison of design notes 2.13. Nothing misses the budget, and no row, corner, sample count or fault was
+moved out of CI. The longest runs left are the model bench at about 100 s and the conformance runs at
+about 60 s a run.
 
 ## 5. Layout of the repository
 
@@ -145,6 +180,6 @@ mirror's supply pair, and the CI time has to come down.
 | `measure/`  | measurement scripts run after the decks                                  |
 | `signoff/`  | the sign-off configurations, the locked limits and the pending list      |
 | `layout/`   | the script that draws the core                                          |
-| `scripts/`  | the gm/ID table generator, the noise contribution, crossing and model record tables, and the datasheet and layout figure scripts |
+| `scripts/`  | the gm/ID table generator, the finger merge of the extracted core, the noise contribution, crossing, model record, bench cost and netlist comparison tables, and the datasheet and layout figure scripts |
 | `tests/`    | tests of the measurement scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/`      | datasheet, design notes and design review                                |
