@@ -2,18 +2,6 @@
 # merge_fingers.py  parallel MOS fingers of an extracted netlist merged
 # ==============================================================================
 
-"""Writes each group of parallel MOS fingers as one device.
-
-Magic lists every finger as a device. A group of fingers with the same model,
-gate, bulk, width, length and the same two channel nodes becomes one device at
-the finger's width with m and mult both set to the finger count, as the kit's
-schematic symbols write a multi-finger device. The kit scales a device's
-threshold shift with its width and its random part by 1/sqrt(l w mult), so the
-merged device keeps both. Magic puts a net's whole junction area on one
-finger, so the areas and perimeters are summed by node and shared out evenly.
-Every other line is copied unchanged.
-"""
-
 import argparse
 import pathlib
 import sys
@@ -55,6 +43,12 @@ def parameters(fields, line_number):
 # ------------------------------------------------------------------------------
 
 def merge(lines):
+    # Each group is written as the kit's schematic symbols write a multi-finger
+    # device, at the finger's width with m and mult both at the finger count.
+    # The kit scales the threshold shift with w and its random part by
+    # 1/sqrt(l w mult), so both survive, where nf or m alone would change them.
+    # Magic puts a net's whole junction area on one finger, so areas and
+    # perimeters are summed by node and shared evenly.
     groups = {}
     order = []
     out = []
