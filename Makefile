@@ -299,3 +299,20 @@ crossings: all
 		--out $(CROSS_OUT)/$$0.$$1 > $(CROSS_OUT)/$$0.$$1.log 2>&1 || true'
 	$(PYTHON) scripts/crossings_table.py $(CROSS_OUT) $(CROSS_CORNERS) > $(CROSS_OUT)/table.rst
 	cat $(CROSS_OUT)/table.rst
+
+# ------------------------------------------------------------------------------
+# reading budget, outside CI
+# ------------------------------------------------------------------------------
+
+# The block benches run at the budget's corners and at the supply and
+# temperature ends of tt, four signoff sim calls at a time with one ngspice
+# thread each. The script then splits each mid-range reading change into block
+# terms, and fails on a run that printed no figures.
+BUDGET_OUT := $(BUILD)/reading_budget
+
+.PHONY: reading-budget
+
+reading-budget:
+	rm -rf $(BUDGET_OUT) && mkdir -p $(BUDGET_OUT)
+	@status=0; $(PYTHON) scripts/reading_budget.py run $(BUDGET_OUT) > $(BUDGET_OUT)/table.rst || status=$$?; \
+		cat $(BUDGET_OUT)/table.rst; exit $$status
