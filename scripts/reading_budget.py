@@ -23,7 +23,7 @@ from signals import InputError, main_guard  # noqa: E402
 # benches, corners and cases
 # ------------------------------------------------------------------------------
 
-CONFIG  = "signoff/reading_budget.toml"
+CONFIG  = "benches/reading_budget.toml"
 TYPICAL = "tt_27c_1v80"
 CORNERS = (TYPICAL, "sf_27c_1v80", "fs_27c_1v80", "ff_85c_1v98", "ff_85c_1v62")
 SWEEPS  = {"vdd": (1.62, 1.98), "temp": (-40.0, 85.0)}
