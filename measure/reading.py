@@ -15,8 +15,8 @@ from signals import InputError, cycle_mean, main_guard, read_schedule, read_wrda
 # The nominal line of each range, the slope and intercept of the conformance
 # bench at tt_27c_1v80, as the datasheet gives them in section 4.6. A radio
 # reads every corner through this one line.
-SLOPE_V_DB    = {0: 10.108e-3, 1: 10.056e-3}
-INTERCEPT_DBV = {0: -94.345,   1: -114.46}
+SLOPE_V_DB    = {0: 10.061e-3, 1: 9.980e-3}
+INTERCEPT_DBV = {0: -93.862,   1: -114.265}
 
 # ------------------------------------------------------------------------------
 # points and levels

@@ -57,12 +57,14 @@ cw_middle_p middle_p vss 3f
 cw_middle_n middle_n vss 3f
 
 * Centre arm sized against the tail output resistance and body effect, which
-* take about 4 dB off the range 0 degeneration.
-xdeg_c middle_p middle_n vss sky130_fd_pr__res_high_po w=1 l=26
+* take about 4 dB off the range 0 degeneration, and for a range shift near
+* 20 dB at tt.
+xdeg_c middle_p middle_n vss sky130_fd_pr__res_high_po w=1 l=25.4
 
-* range 1 shunt, about 10 ohm, wide enough that its on-resistance at 1.62 V
-* moves the range 1 gain by under 0.1 dB
-xrange middle_p range_q middle_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=8.7 as=8.7 pd=63.4 ps=63.4
+* Range 1 shunt, about 5 ohm. Its on-resistance at 10 ohm moved the range 1
+* gain by 0.1 dB from 1.98 V to 1.62 V and took 0.08 dB off the gain ratio at
+* every corner, which left no room to centre the range shift.
+xrange middle_p range_q middle_n vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=17.4 as=17.4 pd=126.8 ps=126.8
 
 * ------------------------------------------------------------------------------
 * loads
