@@ -19,8 +19,13 @@ xclamp isum en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 * output load
 * ------------------------------------------------------------------------------
 
-* ROUT, 20 kohm, 0.14 V a rectifier step
-xrout vout vss vss sky130_fd_pr__res_high_po w=1 l=60
+* ROUT, 20 kohm, 0.14 V a rectifier step. Two 0.35 um strips in parallel, the
+* width of RBIAS, so that the slope, VREF times ROUT over RBIAS, is a ratio of
+* like resistors at every process corner. A 1 um ROUT over the 0.35 um RBIAS
+* moved that ratio by +2.2 % at ss and -2.3 % at ff, over 1 dB of reading at
+* mid-range.
+xrout_a vout vss vss sky130_fd_pr__res_high_po w=0.35 l=39
+xrout_b vout vss vss sky130_fd_pr__res_high_po w=0.35 l=39
 * COUT, 2 pF, tau near 60 ns with the 1 pF load
 xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
