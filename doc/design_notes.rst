@@ -617,6 +617,144 @@ lies near 1 dB enters or leaves the window with a few hundredths of a dB of chan
 intercept by up to 0.3 dB. The deck keeps its 2 ns step, and only the dwell is shortened, which moved no
 span and no range shift by more than 0.02 dB at the four corners (2.12).
 
+1.39 Slope spread in mismatch
+-----------------------------
+
+In the 10 mismatch samples at tt of the CI run of commit 779fcbd the range 0 slope spread from 9.34 to
+10.78 mV/dB, a sigma of 5.0 %. The slope is the rectifier step times the output mirror ratio and ROUT,
+over the LA stage gain in dB, so an error that all stages or all rectifiers share moves it whole. The
+block benches in mismatch (``signoff sim signoff/pawl.toml BENCH --corner tt_27c_1v80 --samples 10`` on
+that build) gave a sigma of 21 % on I_GM and 4.1 % on I_REF in the bias bench, 0.59 dB on the LA stage
+gain, 2.8 % on the rectifier step and 1.0 % on VOUT at 45 µA in the out bench. I_GM feeds every LA stage
+and I_REF every rectifier, so these two were the terms to cut.
+
+A 1 mV source in series with one gate at a time in the bias bench at tt gave each device's share of the
+two currents. Times the kit's Pelgrom constant for the device's area (3.36 mV·µm for nfet_01v8 and
+10.89 mV·µm for pfet_01v8_lvt), it gives each device's part of the sigma, as the following table shows.
+The cell's offset moved I_GM by 1.6 % a mV at K = 4, because only 72 mV stood across RGM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 13 17 20
+
+   * - Device
+     - Before (W x L µm)
+     - Sigma before
+     - After (W x L µm)
+     - Sigma after
+   * - Constant-gm unit
+     - 1.8 x 0.5
+     - 5.8 % of I_GM
+     - 3.6 x 1
+     - 1.4 % of I_GM
+   * - Constant-gm wide device
+     - 7.2 x 0.5, K = 4
+     - 2.9 % of I_GM
+     - 57.6 x 1, K = 16
+     - 0.4 % of I_GM
+   * - Cell mirror, left and right
+     - 6 x 1
+     - 4.5 and 8.1 % of I_GM
+     - 4 x 2
+     - 1.1 and 2.7 % of I_GM
+   * - One I_GM output
+     - 6 x 1
+     - 3.3 % of its current
+     - 4 x 2
+     - 1.6 % of its current
+   * - OTA pair, each
+     - 8 x 1
+     - 0.8 % of I_REF
+     - 10 x 1.2
+     - 0.6 % of I_REF
+   * - OTA NMOS diodes and copies, each
+     - 1 x 1
+     - 0.5 % of I_REF
+     - 3 x 2
+     - 0.3 % of I_REF
+   * - OTA PMOS mirror, each
+     - 3 x 1
+     - 0.8 % of I_REF
+     - 9 x 1
+     - 0.7 % of I_REF
+   * - Pass device, and each I_REF copy
+     - 6 x 1
+     - 3.3 % of I_REF
+     - 12 x 4
+     - 0.8 % of I_REF
+
+Summed in power, the shared part of I_GM falls from 11.3 % to 3.3 % and that of I_REF from 3.8 % to
+1.7 %. K = 16 doubles the voltage across RGM, which halves every share of the cell, and RGM went from
+6.4 to 12 µm to keep I_GM at 9.9 µA. The cell mirror and its outputs went to W/L = 2, where the same
+offset gives less current. The first sizes, 32 µm² in the cell mirror and a 30 µA OTA without its
+capacitor, held the bias nodes 0.58 µs at ss_n40c_1v62 against the 0.3 µs row and left the loop at
+36° of phase, since the larger OTA pair put a pole near the unity gain on vfb behind 50 kohm of RBIAS.
+The sizes in the table keep the 10 µA OTA, drop its 1 pF capacitor because the gate capacitance of the
+I_REF mirrors now sets the dominant pole, and meet every bias, startup and stability row at the four
+corners (phase margin 62.9° to 69.0°, unity gain 10.9 to 14.3 MHz, bias nodes settled in 0.153 to
+0.287 µs).
+
+The bias bench in 10 samples then gave a sigma of 4.6 % on I_GM and 1.7 % on I_REF, and the conformance
+bench in 10 samples at tt a slope sigma of 1.32 % on range 0 and 1.40 % on range 1 (``signoff sim``
+with these sizes and the PGA before 1.40, extracted core). The new rows ``slope_mismatch_range0`` and
+``slope_mismatch_range1`` hold the sigma over the mean at 2 % or less.
+
+The new cell also changed how the LA gain follows temperature. The la bench at tt gave a stage gain of
+15.139 dB at -40 °C and 15.447 dB at 85 °C before, and 15.379 and 15.297 dB after, and the reading bench's
+temperature move at tt fell from 1.56 to 0.87 dB. Its I_GM at ff_85c_1v62 is 2.7 % lower, and the LA
+stage gain there 14.60 dB against 14.73 dB, above the 14.5 dB row.
+
+1.40 Range shift centred at tt, second and third attempts
+---------------------------------------------------------
+
+After 1.39 the range shift read 20.27 dB at tt, 20.21 dB at ss_n40c_1v62, 20.53 dB at ff_85c_1v98 and
+19.80 dB at ff_85c_1v62 (conformance bench, extracted core). The PGA bench's gain ratio read 19.97,
+20.12, 19.72 and 19.39 dB there, so the ratio spreads 0.73 dB over the corners and the range shift adds
+0.09 to 0.81 dB to it, which depends on where each range's fit window ends.
+
+2. The range switch was made twice as wide, about 5 ohm. Pinning its gate at 1.8 V had shown that its
+   on-resistance gives 0.1 dB of the range 1 gain's 0.22 dB move from 1.62 V to 1.98 V. The wider switch
+   raised the ratio by 0.07 to 0.10 dB at every corner but left its spread over the corners at 0.73 dB,
+   since the rest comes from the pair's 1/gm share of the range 1 degeneration.
+3. The wider switch with the range 0 centre arm at 25.4 µm gave a ratio of 19.89, 20.06, 19.64 and
+   19.34 dB, the last 0.04 dB over the 19.3 dB row. The range shift then read 20.40 dB at tt, 20.14 dB at
+   ss_n40c_1v62, 20.42 dB at ff_85c_1v98 and 19.76 dB at ff_85c_1v62. Every corner lies in the band of
+   19.5 to 20.5 dB, but at tt the range 1 window grew from 62 to 64 dB with its worst point at 0.988 dB,
+   which moved that range's intercept by 0.31 dB instead of the 0.08 dB of the ratio.
+
+The build keeps attempt 3. The row ``range_shift_band`` holds the four corners in 19.5 to 20.5 dB, and
+``range_shift_centre`` at tt stands in the pending list. The range shift is a difference of two fitted
+intercepts whose windows move in 2 dB steps, so a centre within 0.2 dB needs a flatter ratio over the
+corners first, which needs more gm in the PGA pair and therefore power.
+
+1.41 Output mirror cascode, second attempt
+------------------------------------------
+
+Both mirror devices of pawl_out were put under PMOS cascodes with the mirror gates on isum, so that they
+share one drain voltage. The cascode gate sat one long-diode VSG under vdd, fed by a 1/40 copy of isum, so
+that the mirror's VSD followed its own overdrive. The mirror devices went to 80 x 3 µm. The out bench had
+to start each run from power-down, because an enabled operating point with the ideal current source found
+false solutions with isum thousands of volts below ground, and its static curve came from a transient
+staircase. On the bias before 1.39 the results were as follows.
+
+- The mirror's supply move fell from 1.54 % to 0.11 % at tt and to 0.14 % at the other three corners.
+- The isum node rose by about 30 mV at every corner, to 0.72 V at 45 µA at ss_n40c_1v62, and VOUT at
+  50 µA kept 0.54 V or more under 1.62 V.
+- The output time constant rose to 78.0 ns at ss_n40c_1v62, against the 80 ns row, from the mirror's gate
+  capacitance on isum.
+- The reading bench's supply move fell from 2.16 to 1.32 dB at tt and from 2.29 to 1.55 dB at
+  ff_85c_1v62, and its temperature move from 1.56 to 1.08 dB at tt.
+- The range 0 span with the noise counted fell from 56 to 54 dB at ff_85c_1v62, under the 55 dB own row,
+  and from 60 to 58 dB at ff_85c_1v98.
+
+The span loss was traced. The plain mirror's ratio falls by about 5 % from 10 to 50 µA at 1.62 V as VOUT
+rises, and that compression straightened the bowed range 0 curve of the fast corners, where the noise
+lifts the bottom and the top rises above the line. The sweep of the cascoded build passed through the
+plain mirror's measured static curve scored 56 dB again. A PMOS mirror's output depends only on VDD less
+VOUT, so no compression tied to VOUT can be kept without a supply move, and a source resistor that would
+mimic it adds about 1 dB of temperature move. The cascode was withdrawn, since the span row holds, and the
+output mirror row stays in the pending list. The bow of range 0 at 1.62 V is the place for the next lever.
+
 2. Records
 ==========
 
