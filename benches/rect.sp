@@ -74,8 +74,10 @@ set num_threads=1
 
 * Newton and gmin stepping fail at ss and -40 C, and the transient fallback
 * would leave the bias state unconfirmed, so the operating point comes from
-* adaptive source stepping. The tran run repeats it under the same options.
-option sparse gminsteps=0 srcsteps=1 itl2=500
+* adaptive source stepping. The tran run repeats it under the same options,
+* and with the larger constant-gm cell its stepping at ss needed more than 500
+* iterations a step before it fell back to a transient.
+option sparse gminsteps=0 srcsteps=1 itl2=1000
 op
 if v(xbias.vng) < 0.3
   echo "error: the bias cell is off at the operating point"

@@ -714,7 +714,8 @@ The PGA step at -40 °C and 85 °C is run on each process corner at its own supp
 
 A radio reads VOUT through one line and has no trim. The nominal line of each range is the least-squares
 line of the conformance bench at tt_27c_1v80 on the present build, with the noise counted and the core
-extracted, and is given in the following table.
+extracted (``signoff sim`` of commit f8bbf42, whose PGA and bias are those of the present build), and is
+given in the following table. The reading in dBV is VOUT over the slope plus the intercept.
 
 .. list-table::
    :header-rows: 1
@@ -724,18 +725,16 @@ extracted, and is given in the following table.
      - Slope (mV/dB)
      - Intercept (dBV)
    * - 0
-     - 10.108
-     - -94.345
+     - 10.061
+     - -93.862
    * - 1
-     - 10.056
-     - -114.46
+     - 9.980
+     - -114.265
 
 The reading bench holds three levels of each range, -53, -29 and -8 dBV on range 0 and -73, -47 and
--24 dBV on range 1, and reads them through that line. It runs its own pairs at 1.62 V and 1.98 V and at
--40 °C and 85 °C at each corner's process. The figures in the following table come from the CI run of
-commit a2c477b (extracted core). The nominal line was taken with a range 0 centre arm of 25.4 um, which
-was then restored to 26 um, so on range 0 it lies about 0.17 dB off the present tt fit (design notes
-1.37). The 10 mismatch samples were not run through the reading bench.
+-24 dBV on range 1, and reads them through that line. At each corner's process it also runs the levels at
+1.62 V and 1.98 V and at -40 °C and 85 °C, so that each move comes from one run. The figures in the
+following table come from the sign-off run of commit @RUN@ (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -747,26 +746,59 @@ was then restored to 26 um, so on range 0 it lies about 0.17 dB off the present 
      - ff_85c_1v98
      - ff_85c_1v62
    * - Largest error against the line, limit 1.5, own
-     - 0.58
-     - 0.73
-     - 2.06
-     - 4.12
+@ERR@
    * - Largest supply move, 1.62 to 1.98 V, limit 0.5, own
-     - 2.21
-     - 2.65
-     - 2.25
-     - 2.25
+@SUP@
    * - Largest temperature move, -40 to 85 °C, limit 0.5, own
-     - 1.48
-     - 1.71
-     - 1.29
-     - 1.37
+@TMP@
 
-At tt the reading holds within 0.58 dB of the line. At the fast corners it reads up to 4.1 dB low,
-because the cascade gain and with it the intercept move with process and supply, and a one-point
-calibration at mid-range is needed there. The supply moves the reading by 2.2 to 2.7 dB and temperature
-by up to 1.7 dB. These rows are not met and stand in the pending list. Design notes 1.36 give the split
-of the supply move into block terms.
+The ten mismatch samples at tt of the reading bench (``signoff sim signoff/pawl.toml reading --samples 10``
+on commit 1645866, extracted core) spread as the following table gives. The error is that of the sample's
+reading at its own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (dB)
+     - Least
+     - Mean
+     - Greatest
+     - Sigma
+   * - Error at the middle level, range 0
+     - -0.23
+     - 1.29
+     - 4.35
+     - 1.32
+   * - Error at the middle level, range 1
+     - -0.37
+     - 1.22
+     - 4.37
+     - 1.33
+   * - Largest error over the six levels
+     - 0.54
+     - 1.59
+     - 4.37
+     - 1.09
+   * - Largest supply move
+     - 2.14
+     - 2.22
+     - 2.32
+     - 0.06
+   * - Largest temperature move
+     - 0.64
+     - 1.26
+     - 2.05
+     - 0.44
+
+At tt the reading holds within @TTERR@ dB of the line. At the other corners the LA stage gain, which
+rises at ss and -40 °C and falls at ff and 85 °C, moves both the intercept and the slope, so the
+fast corners read low and ss reads low at the top of each range, and a one-point calibration at mid-range
+is needed for the 1.5 dB window there. Supply moves the reading by about 2.2 dB, mostly through the LA
+gain and the output mirror, and temperature by about 1 dB. In mismatch the reading at mid-range scatters
+with a sigma of 1.3 dB about a mean 1.2 dB above the nominal line, since most of the samples read
+high. These rows are not met and stand in the pending list. Design notes 1.36 and 1.39 to 1.42 give the
+attempts, and 2.15 the split of each move into block terms.
 
 5. Detector model
 =================

@@ -755,6 +755,38 @@ VOUT, so no compression tied to VOUT can be kept without a supply move, and a so
 mimic it adds about 1 dB of temperature move. The cascode was withdrawn, since the span row holds, and the
 output mirror row stays in the pending list. The bow of range 0 at 1.62 V is the place for the next lever.
 
+1.42 Reading against the datasheet line over process
+---------------------------------------------------
+
+After 1.39 and 1.40 the reading bench read the largest error against the nominal line of its own tt
+fit as 0.59 dB at tt, 0.94 dB at ss_n40c_1v62, 2.56 dB at ff_85c_1v98 and 4.58 dB at ff_85c_1v62, with
+temperature moves of 0.88, 1.28, 1.16 and 1.15 dB (``signoff sim`` at each corner, extracted core). Three
+attempts followed, on the process and temperature terms of the budget of 2.15.
+
+1. ROUT in pawl_out was one strip 1 µm wide and RBIAS in pawl_bias one strip 0.35 µm wide. The kit's
+   corner files move the two widths apart, so the ratio ROUT/RBIAS, and the slope with it, read 0.3997
+   at tt, 0.4086 at ss_n40c_1v62 and 0.3905 at both ff corners, +2.2 % and -2.3 %, in an ngspice deck of
+   the two resistors under each corner's header. ROUT is now two 0.35 µm strips of 39 µm in parallel,
+   and the same deck gives a ratio of 0.3899 at every corner within 0.02 %. The reading error then read
+   0.56, 2.16, 1.65 and 3.72 dB. The ss corner grew worse because the old ratio had offset the LA gain's
+   process spread there. The LA stage gain reads 15.74 dB at ss_n40c_1v62, 14.60 dB at ff_85c_1v62 and
+   15.31 dB at tt, and the slope goes as its inverse. The build keeps the like widths for the pure ratio
+   and the lower worst case.
+2. The constant-gm unit went from 3.6 x 1 µm to 7.2 x 2 µm (W x L) with RGM at 11.5 µm. The LA stage gain then
+   read 15.26, 15.44, 15.01 and 14.71 dB at the four corners, a spread of 0.73 dB against 1.14 dB. But the
+   LA gain's temperature drift at tt came back to +0.24 dB a stage from -40 °C to 85 °C, against -0.08 dB
+   at L = 1, and the bias nodes took 0.333 µs to settle at ss_n40c_1v62 against the 0.3 µs row. The cell
+   went back to L = 1.
+3. The output mirror of 1.41 with its cascode, aimed at the supply share of the ff_85c_1v62 error, read
+   that corner 3.44 dB from its own tt line against 4.01 dB, and its temperature move at tt 1.08 dB
+   against 1.56 dB, but it was withdrawn for the range 0 span there. A plain mirror twice as long,
+   80 x 4 µm, gave a supply move of 0.81 % at tt and 0.98 % at ss_n40c_1v62, over the 0.5 % row, and a
+   time constant of 81.2 ns at ss_n40c_1v62, over the 80 ns row, so it was not kept either.
+
+The reading rows stay in the pending list with the figures of the build. What is left is the LA stage
+gain's process and supply spread, the output mirror's supply move and the rectifier knee, which is
+proportional to absolute temperature.
+
 2. Records
 ==========
 
@@ -1589,3 +1621,128 @@ shifts on the new circuits within 0.02 dB, and the function deck at its old sett
 ss_n40c_1v62, so these moves come from the replica and not from the decks. The model agreement at
 ss_n40c_1v62 reads 0.80 dB against 0.77 dB, at the top of range 1, where the transistor sweep moved by
 0.03 dB with the deck and netlist changes together.
+
+
+2.15 Reading budget
+-------------------
+
+``make reading-budget`` runs the pga, la, rect, out and bias benches at tt_27c_1v80, sf_27c_1v80,
+fs_27c_1v80, ff_85c_1v98 and ff_85c_1v62, and at 1.62 V and 1.98 V and at -40 °C and 85 °C at tt, from
+the configuration ``benches/reading_budget.toml``, which holds no rows and is not signed. Its script
+splits the change of the mid-range reading, 55 dB above the intercept, into block terms. A cascade gain
+change moves the intercept dB for dB, counted over the two LA stages ahead of the rectifier that is
+halfway through its step at mid-range. The knee moves the intercept. The step and the output mirror with
+ROUT move the slope, so their term is the slope change times 55 dB. The zero-signal VOUT is an offset over
+the slope. The run of commit 1645866 (block benches on the schematic) gave the table below, where each
+column compares two points of one kind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 11 11 11 10 10 11 11
+
+   * - Term (dB)
+     - Supply, tt
+     - Supply, ff and 85 °C
+     - Temperature, tt
+     - sf
+     - fs
+     - ff_85c_1v98
+     - ff_85c_1v62
+   * - PGA gain, range 0
+     - -0.03
+     - -0.07
+     - +0.10
+     - -0.04
+     - +0.05
+     - -0.03
+     - +0.04
+   * - PGA gain, range 1
+     - +0.18
+     - +0.23
+     - -0.19
+     - -0.05
+     - +0.04
+     - -0.28
+     - -0.51
+   * - LA cascade gain
+     - +0.49
+     - +0.52
+     - -0.16
+     - -0.65
+     - +0.62
+     - -0.82
+     - -1.41
+   * - Rectifier knee
+     - +0.06
+     - +0.04
+     - -1.84
+     - -0.06
+     - +0.04
+     - -1.10
+     - -1.14
+   * - Rectifier step
+     - +0.16
+     - +0.18
+     - -4.62
+     - +0.27
+     - -0.31
+     - +4.23
+     - +4.04
+   * - Output mirror and ROUT
+     - +0.70
+     - +0.62
+     - +3.83
+     - -0.29
+     - +0.29
+     - -4.08
+     - -4.64
+   * - Zero-signal VOUT
+     - +0.24
+     - +0.19
+     - -0.25
+     - +0.00
+     - -0.11
+     - -0.24
+     - -0.43
+   * - Sum, range 0
+     - +1.63
+     - +1.48
+     - -2.94
+     - -0.78
+     - +0.57
+     - -2.04
+     - -3.54
+   * - Sum, range 1
+     - +1.83
+     - +1.78
+     - -3.23
+     - -0.78
+     - +0.57
+     - -2.28
+     - -4.08
+
+The supply columns close on the reading bench within 0.4 dB. At the middle levels that bench moved by
+1.98 and 2.13 dB (range 0 and 1) from 1.62 V to 1.98 V at tt and by 1.90 and 2.19 dB at ff and 85 °C,
+against the sums of 1.63 and 1.83 dB and of 1.48 and 1.78 dB. The temperature column does not close. The
+bench moved by -0.23 and -0.16 dB from -40 °C to 85 °C, and the budget sums to -2.94 and -3.23 dB, and
+the ff columns carry 58 K of that error. The budget takes the step at a fixed 0.8 V peak, while the LA
+output that drives the rectifiers limits at 812 mV at -40 °C and 1214 mV at 85 °C (la bench at tt), so
+the step that the cascade really delivers grows with temperature. The temperature and ff columns are
+therefore only a guide to their terms, and the step and mirror terms of 4 to 5 dB cancel as the ratio
+VREF x ROUT/RBIAS says they must.
+
+The terms over 0.3 dB and their levers are these.
+
+- The LA cascade gain rises 0.49 dB over the supply range, from 1.25 % of I_GM and 1.4 % more of LA tail
+  current. The cascode on the constant-gm cell of 1.36 took I_GM's share from 4.5 % down. Its process
+  spread, -0.65 dB at sf and +0.62 dB at fs and down to -1.41 dB at ff_85c_1v62, is the LA pair's
+  tracking of the constant-gm unit, and 1.42 tried the longer unit.
+- The output mirror gives 0.70 dB over the supply range. Its levers, the cascodes of 1.36 and 1.41 and a
+  longer mirror in 1.42, each cost another row, and the row stands in the pending list.
+- The rectifier step and the output mirror with ROUT cancel as a ratio. The like widths of 1.42 removed
+  the ±2.3 % that the unlike widths left at ss and ff.
+- The rectifier knee falls 1.84 dB in reading from -40 °C to 85 °C, because the unbalanced pair's knee is
+  proportional to absolute temperature. It lies in the drawn core, and no lever was tried.
+- The PGA's range 1 gain loses 0.51 dB at ff_85c_1v62, half of it from the supply. The wider range switch
+  of 1.40 took 0.1 dB of its supply move.
+- The zero-signal VOUT moves 0.43 dB at ff_85c_1v62. No lever was tried.

@@ -227,14 +227,21 @@ belong to the reading and mixer parts that follow, and stand as such until those
    * - B2
      - The mid-range reading moves by more than 1 dB with supply and process against the datasheet line.
      - serious
-     - The reading bench holds the reading to the datasheet line, and its three rows stand in the pending
-       list. The budget that splits the reading into block terms is not built yet.
-     - ``reading_error``, ``reading_supply_move`` and ``reading_temperature_move`` rows
+     - The reading bench holds the reading to the datasheet line. ROUT now has the width of RBIAS, which
+       took the ff_85c_1v62 error from 4.58 to 3.72 dB, and the bias cell of design notes 1.39 took the
+       temperature move at tt from 1.56 to 0.88 dB. The three rows stand in the pending list after the
+       attempts of design notes 1.36, 1.41 and 1.42.
+     - ``reading_error``, ``reading_supply_move`` and ``reading_temperature_move`` rows at four corners,
+       and the reading bench in 10 samples at tt in the datasheet's section 4.6
    * - B3
      - The slope spreads with a sigma of 3.4 % in mismatch and the range shift sits near 20.5 dB.
      - serious
-     - Not built yet. It belongs to the slope's mismatch budget.
-     - none yet
+     - The block benches in mismatch and a gate-offset run named the constant-gm cell and the I_REF mirrors
+       as the shared terms, and their resizing took the slope sigma in 10 samples from 5.0 % to about
+       1.4 % (design notes 1.39). The range shift lies in 19.5 to 20.5 dB at the four corners. Its centre
+       at tt stands in the pending list after the attempts of design notes 1.37 and 1.40.
+     - ``slope_mismatch_range0`` and ``slope_mismatch_range1`` rows in the 10-sample run,
+       ``range_shift_band`` at four corners, ``range_shift_centre`` at tt
    * - B4
      - The noise and conformance benches reached their operating point at ss only through the
        transient fallback.
@@ -263,13 +270,18 @@ belong to the reading and mixer parts that follow, and stand as such until those
    * - B8
      - A summing resistor of another mix than R_BIAS puts a coefficient into the slope's ratio.
      - serious
-     - Not built yet. It belongs to the temperature-compensated summing resistor.
-     - none yet
+     - ROUT and RBIAS are both 0.35 µm res_high_po, so the slope is a ratio of like resistors at every
+       corner (design notes 1.42). The two-type unit cell is not built, because ngspice gives the kit's
+       res_xhigh_po no temperature coefficient (design notes 2.11), and its cell stands in the pending list
+       with a 'tool:' reason.
+     - ``output_top`` and ``bias_iref`` rows at four corners, the ratio deck of design notes 1.42
    * - B9
      - Most of the reading's supply and process moves have no named source.
      - serious
-     - Not built yet. It belongs to the reading budget.
-     - none yet
+     - ``make reading-budget`` splits each reading change into block terms at both supply ends, sf, fs and
+       the two ff corners, and names a lever or its absence for every term over 0.3 dB. Its supply columns
+       close on the reading bench within 0.4 dB and its temperature column does not (design notes 2.15).
+     - reading budget table in design notes 2.15
    * - B10
      - The seeded transient gave range 0 a span 2 dB shorter than the power rule.
      - serious
