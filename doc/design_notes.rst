@@ -694,10 +694,13 @@ I_REF mirrors now sets the dominant pole, and meet every bias, startup and stabi
 corners (phase margin 62.9° to 69.0°, unity gain 10.9 to 14.3 MHz, bias nodes settled in 0.153 to
 0.287 µs).
 
-The bias bench in 10 samples then gave a sigma of 4.6 % on I_GM and 1.7 % on I_REF, and the conformance
-bench in 10 samples at tt a slope sigma of 1.32 % on range 0 and 1.40 % on range 1 (``signoff sim``
-with these sizes and the PGA before 1.40, extracted core). The new rows ``slope_mismatch_range0`` and
-``slope_mismatch_range1`` hold the sigma over the mean at 2 % or less.
+The bias bench in 10 samples then gave a sigma of 4.6 % on I_GM and 1.7 % on I_REF (``signoff sim``
+with these sizes). In the sign-off run of commit dc5a246, which also holds the PGA of 1.40 and the ROUT
+of 1.42, the conformance bench in 10 samples at tt gave range 0 slopes from 9.90 to 10.23 mV/dB and range
+1 slopes from 9.87 to 10.22 mV/dB, a sigma of 1.32 % on each against 5.0 % before, and range shifts from
+19.87 to 20.44 dB with a sigma of 0.17 dB against 19.88 to 20.76 dB and 0.32 dB before (extracted core).
+The new rows ``slope_mismatch_range0`` and ``slope_mismatch_range1`` hold the sigma over the mean at 2 %
+or less.
 
 The new cell also changed how the LA gain follows temperature. The la bench at tt gave a stage gain of
 15.139 dB at -40 °C and 15.447 dB at 85 °C before, and 15.379 and 15.297 dB after, and the reading bench's

@@ -170,20 +170,17 @@ def test_missing_log_fails(tmp_path):
     assert done.stdout == ""
 
 
-def test_garbled_log_fails(tmp_path):
+@pytest.mark.parametrize("case, log, words", [
+    ("reading_budget_garbled.log", "rect.sf_27c_1v80.log", "'step_ua=6.95O7' is not a name=number figure"),
+    ("reading_budget_failed.log", "la.tt_27c_1v80.vdd.log",
+     "la at tt_27c_1v80 vdd=1.62 failed: ngspice: error: the bias cell is off"),
+])
+def test_bad_log_fails(tmp_path, case, log, words):
     write_logs(tmp_path)
-    shutil.copy(CASES / "reading_budget_garbled.log", tmp_path / "rect.sf_27c_1v80.log")
+    shutil.copy(CASES / case, tmp_path / log)
     done = read(tmp_path)
     assert done.returncode != 0
-    assert "'step_ua=6.95O7' is not a name=number figure" in done.stderr
-
-
-def test_failed_bench_fails(tmp_path):
-    write_logs(tmp_path)
-    shutil.copy(CASES / "reading_budget_failed.log", tmp_path / "la.tt_27c_1v80.vdd.log")
-    done = read(tmp_path)
-    assert done.returncode != 0
-    assert "la at tt_27c_1v80 vdd=1.62 failed: ngspice: error: the bias cell is off" in done.stderr
+    assert words in done.stderr
 
 
 def test_missing_figure_fails(tmp_path):

@@ -27,64 +27,73 @@ SystemVerilog holds the coupling nodes while the bias settles, releases them, an
 
 ## 1. Results
 
-The table below gives the figures of the CI run of commit 779fcbd, one `signoff run signoff/pawl.toml` on
-a clean clone of this repository with an empty HOME on an otherwise idle machine. It ended in SIGNOFF OPEN,
-with 53 of 57 spec items met and the four reading and output-mirror rows missed, all four in the pending
-list, and 3 of 3 planted faults caught. The view column says what was simulated. "Extracted" means the
-whole detector with the drawn limiting cascade (pawl_core) extracted with capacitance and its parallel
-fingers merged (design notes 2.13), and the other blocks from their schematics, with junction areas and
-estimated wire loads. "Schematic" means a block bench on schematics alone. "Model" means the Verilog-A
-model's sweep held against the extracted transistor sweep, and "routed" the sequencer's netlist from the
-OpenROAD flow. The span, slope and range shift count the input noise as power, from a .noise estimate in
-the same deck. The typical value is that of tt_27c_1v80, and the worst value is taken over the four
-corners tt_27c_1v80, ss_n40c_1v62, ff_85c_1v98 and ff_85c_1v62, and over COUNT 0 and 15 and both ranges
-where the row has them.
+The table below gives the figures of the sign-off run of commit dc5a246, which was `make all` followed by
+`signoff run signoff/pawl.toml` and `signoff run signoff/pawl_core.toml` on a clean clone of this
+repository with an empty HOME on an otherwise idle machine. It ended in SIGNOFF OPEN, with 56 of 61 spec
+items met and five missed, all five in the pending list, and 4 of 4 planted faults caught. The misses are
+the reading error, the reading's supply and temperature moves, the range shift centre and the output
+mirror's supply move. The view column says what was simulated. "Extracted" means the whole detector with
+the drawn limiting cascade (pawl_core) extracted with capacitance and its parallel fingers merged (design
+notes 2.13), and the other blocks from their schematics, with junction areas and estimated wire loads.
+"Schematic" means a block bench on schematics alone. "Model" means the Verilog-A model's sweep held against
+the extracted transistor sweep, and "routed" the sequencer's netlist from the OpenROAD flow. The span,
+slope and range shift count the input noise as power, from a .noise estimate in the same deck. The typical
+value is that of tt_27c_1v80, and the worst value is taken over the four corners tt_27c_1v80,
+ss_n40c_1v62, ff_85c_1v98 and ff_85c_1v62, and over COUNT 0 and 15 and both ranges where the row has them.
 
-| Figure                                         | Limit             | View        | Typical     | Worst                            |
-|------------------------------------------------|-------------------|-------------|-------------|----------------------------------|
-| Log conformance span with noise, range 0       | ≥ 50 dB           | extracted   | 62 dB       | 56 dB (ff_85c_1v62)              |
-| Log conformance span with noise, range 1       | ≥ 50 dB           | extracted   | 62 dB       | 60 dB (ff_85c_1v98)              |
-| Span with noise, either range (own rows)       | ≥ 55 dB           | extracted   | 62 dB       | 56 dB (ff_85c_1v62, range 0)     |
-| Span in 10 mismatch samples at tt, range 0 / 1 | ≥ 50 dB           | extracted   | —           | 60 / 58 dB                       |
-| Slope, range 0                                 | 7.5 to 12.5 mV/dB | extracted   | 10.12 mV/dB | 9.88 to 10.34 mV/dB              |
-| Slope, range 1                                 | 7.5 to 12.5 mV/dB | extracted   | 10.07 mV/dB | 9.86 to 10.23 mV/dB              |
-| Range shift                                    | 19 to 21 dB       | extracted   | 20.27 dB    | 19.77 to 20.31 dB                |
-| Whole-circuit level error after VALID          | ≤ 1 dB            | extracted   | 0.74 dB     | 0.93 dB (ss_n40c_1v62)           |
-| Wake-up, output within 1 dB                    | ≤ 2 µs            | extracted   | 1.54 µs     | 1.58 µs (ss_n40c_1v62, COUNT 15) |
-| Enable to VALID                                | ≤ 2 µs            | extracted   | 1.77 µs     | 1.77 µs (COUNT 15)               |
-| VALID after settling, every case (own row)     | ≥ 0.15 µs         | extracted   | 0.24 µs     | 0.20 µs (ss_n40c_1v62)           |
-| Power-down current, clock running              | ≤ 2 µA            | extracted   | 0.31 µA     | 0.48 µA (ff_85c_1v98)            |
-| Active power at the top of range 0             | ≤ 5.2 mW          | extracted   | 3.96 mW     | typical only                     |
-| Bias loop phase margin                         | ≥ 60°             | schematic   | 68.4°       | 67.7° (ss_n40c_1v62)             |
-| Bias start-up to 1 %                           | ≤ 0.5 µs          | schematic   | 0.11 µs     | 0.22 µs (ss_n40c_1v62)           |
-| Equivalent input noise, range 0 (own row)      | ≤ 700 µV          | extracted   | 603 µV      | 660 µV (ff_85c_1v98)             |
-| Equivalent input noise, range 1 (own row)      | ≤ 100 µV          | extracted   | 59.6 µV     | 68.8 µV (ff_85c_1v62)            |
-| 20 MHz against 2 MHz response (stretch)        | ≤ 1 dB            | extracted   | 3.13 dB     | 5.30 dB (ss_n40c_1v62), missed   |
-| Model agreement over both sweeps               | ≤ 1 dB            | model       | 0.56 dB     | 0.80 dB (ss_n40c_1v62)           |
-| Model slope difference (own row)               | ≤ 5 %             | model       | 0.36 %      | 0.93 % (ff_85c_1v98)             |
-| Model intercept difference (own row)           | ≤ 1 dB            | model       | 0.09 dB     | 0.66 dB (ff_85c_1v98)            |
-| Model slope from the model card alone (own)    | 7.5 to 12.5 mV/dB | model       | 10.09 mV/dB | 9.81 to 10.32 mV/dB              |
-| Reading error against the nominal line (own)   | ≤ 1.5 dB          | extracted   | 0.83 dB     | 4.29 dB (ff_85c_1v62), pending   |
-| Reading move, 1.62 to 1.98 V (own)             | ≤ 0.5 dB          | extracted   | 2.16 dB     | 2.68 dB (ss_n40c_1v62), pending  |
-| Reading move, -40 to 85 °C (own)               | ≤ 0.5 dB          | extracted   | 1.56 dB     | 1.73 dB (ss_n40c_1v62), pending  |
-| Output mirror move over supply (own)           | ≤ 0.5 %           | schematic   | 1.54 %      | 1.87 % (ss_n40c_1v62), pending   |
-| Sequencer bench failures, unknowns after reset | 0, 0              | RTL, routed | 0, 0        | —                                |
-| Sequencer route violations                     | 0                 | routed      | 0           | —                                |
-| Sequencer setup slack, hold slack, 5 % derate  | ≥ 0 ns            | routed      | —           | 22.54 ns, 0.143 ns               |
+| Figure                                             | Limit             | View        | Typical            | Worst                            |
+|----------------------------------------------------|-------------------|-------------|--------------------|----------------------------------|
+| Log conformance span with noise, range 0           | ≥ 50 dB           | extracted   | 62 dB              | 56 dB (ff_85c_1v62)              |
+| Log conformance span with noise, range 1           | ≥ 50 dB           | extracted   | 64 dB              | 62 dB (ss_n40c_1v62 and both ff) |
+| Span with noise, either range (own rows)           | ≥ 55 dB           | extracted   | 62 dB              | 56 dB (ff_85c_1v62, range 0)     |
+| Span in 10 mismatch samples at tt, range 0 / 1     | ≥ 50 dB           | extracted   | —                  | 62 / 60 dB                       |
+| Slope spread in 10 mismatch samples, range 0 / 1   | ≤ 2 % sigma/mean  | extracted   | —                  | 1.32 / 1.32 %                    |
+| Slope, range 0                                     | 7.5 to 12.5 mV/dB | extracted   | 10.07 mV/dB        | 9.62 to 10.52 mV/dB              |
+| Slope, range 1                                     | 7.5 to 12.5 mV/dB | extracted   | 9.99 mV/dB         | 9.61 to 10.40 mV/dB              |
+| Range shift                                        | 19 to 21 dB       | extracted   | 20.40 dB           | 19.77 to 20.42 dB                |
+| Range shift centre at tt (own)                     | 19.8 to 20.2 dB   | extracted   | 20.40 dB           | tt only, pending                 |
+| Range shift band (own)                             | 19.5 to 20.5 dB   | extracted   | 20.40 dB           | 19.77 to 20.42 dB                |
+| Whole-circuit level error after VALID              | ≤ 1 dB            | extracted   | 0.75 dB            | 0.92 dB (ss_n40c_1v62)           |
+| Wake-up, output within 1 dB                        | ≤ 2 µs            | extracted   | 1.53 µs            | 1.57 µs (ss_n40c_1v62, COUNT 15) |
+| Enable to VALID                                    | ≤ 2 µs            | extracted   | 1.77 µs            | 1.77 µs (COUNT 15)               |
+| VALID after settling, every case (own row)         | ≥ 0.15 µs         | extracted   | 0.24 µs            | 0.20 µs (ss_n40c_1v62)           |
+| Power-down current, clock running                  | ≤ 2 µA            | extracted   | 0.31 µA            | 0.44 µA (ff_85c_1v98)            |
+| Active power at the top of range 0                 | ≤ 5.2 mW          | extracted   | 3.94 mW            | typical only                     |
+| Bias loop phase margin                             | ≥ 60°             | schematic   | 65.0°              | 62.9° (ss_n40c_1v62)             |
+| Bias start-up to 1 %                               | ≤ 0.5 µs          | schematic   | 0.16 µs            | 0.24 µs (ss_n40c_1v62)           |
+| Equivalent input noise, range 0 (own row)          | ≤ 700 µV          | extracted   | 592 µV             | 648 µV (ff_85c_1v98)             |
+| Equivalent input noise, range 1 (own row)          | ≤ 100 µV          | extracted   | 59.2 µV            | 68.2 µV (ff_85c_1v62)            |
+| 20 MHz against 2 MHz response (stretch)            | ≤ 1 dB            | extracted   | 3.14 dB            | 5.31 dB (ss_n40c_1v62), missed   |
+| Model agreement over both sweeps                   | ≤ 1 dB            | model       | 0.56 dB            | 0.80 dB (ss_n40c_1v62)           |
+| Model slope difference (own row)                   | ≤ 5 %             | model       | 0.34 %             | 0.56 % (ff_85c_1v62)             |
+| Model intercept difference (own row)               | ≤ 1 dB            | model       | 0.18 dB            | 0.37 dB (ff_85c_1v98)            |
+| Model slope from the model card, range 0 / 1 (own) | 7.5 to 12.5 mV/dB | model       | 10.03 / 9.99 mV/dB | 9.56 to 10.51 mV/dB              |
+| Reading error against the nominal line (own)       | ≤ 1.5 dB          | extracted   | 0.56 dB            | 3.72 dB (ff_85c_1v62), pending   |
+| Reading move, 1.62 to 1.98 V (own)                 | ≤ 0.5 dB          | extracted   | 2.20 dB            | 2.65 dB (ss_n40c_1v62), pending  |
+| Reading move, -40 to 85 °C (own)                   | ≤ 0.5 dB          | extracted   | 0.88 dB            | 1.24 dB (ss_n40c_1v62), pending  |
+| Output mirror move over supply (own)               | ≤ 0.5 %           | schematic   | 1.54 %             | 1.85 % (ss_n40c_1v62), pending   |
+| Sequencer bench failures, unknowns after reset     | 0, 0              | RTL, routed | 0, 0               | —                                |
+| Sequencer route violations                         | 0                 | routed      | 0                  | —                                |
+| Sequencer setup slack, hold slack, 5 % derate      | ≥ 0 ns            | routed      | —                  | 22.54 ns, 0.143 ns               |
 
 `signoff run signoff/pawl_core.toml` signs off the drawn core alone at the four corners, on Magic's own
-extraction. In the same CI run it was DRC clean in KLayout and Magic, LVS matched, the extraction found
-2112 fF of wiring, the cascade gain row held with 52.46 to 67.18 dB against 52 to 70 dB, and the planted
-layout fault was caught. That run ended in SIGNOFF PASS, with a core area of 40 753 µm². The pending list
-`signoff/pending`, which CI prints, holds the reading rows, the output mirror's supply row, the
-temperature-compensated resistor cell, the slope's mismatch budget and the centring of the range shift,
-each with its figure and reason, and any other failure fails CI. The 20 MHz stretch row gates nothing, and
-its figure is the price of the band edge that met the noise rows. Against the CI run of commit 26cbf19,
-the replica and divider change of design notes 2.14 moved the level error at ss_n40c_1v62 from 0.90 to
-0.93 dB, its range shift from 20.05 to 20.21 dB, its range 0 span from 64 to 62 dB and the reading error
-at tt from 0.58 to 0.83 dB, and the model agreement at ss_n40c_1v62 reads 0.80 dB against 0.77 dB (design
-notes 2.12 to 2.14). The datasheet describes the design, and the design notes hold the noise, band,
-crossing, model, time-step and netlist records.
+extraction. In the same sign-off run it was DRC clean in KLayout and Magic, LVS matched, the extraction
+found 2112 fF of wiring, the cascade gain row held with 52.46 to 67.18 dB against 52 to 70 dB, and the
+planted layout fault was caught. That run ended in SIGNOFF PASS, with a core area of 40 753 µm². The
+pending list `signoff/pending`, which CI prints, holds the reading error, the reading's supply and
+temperature moves, the output mirror's supply row, the range shift centre and the temperature-compensated
+resistor cell, each with its figure and reason, and any other failure fails CI. The 20 MHz stretch row
+gates nothing, and its figure is the price of the band edge that met the noise rows.
+
+Against the CI run of commit 779fcbd, the resized bias cell and I_REF mirrors cut the sigma of the slope
+in mismatch from 5.0 % to 1.32 % and that of the range shift from 0.32 to 0.17 dB (design notes 1.39).
+ROUT drawn at the width of RBIAS holds the ratio ROUT/RBIAS at every corner, so the LA gain's process
+spread is no longer offset at ss, and the slope over the corners now spans 9.62 to 10.52 mV/dB against
+9.88 to 10.34 mV/dB. The reading error at ff_85c_1v62 reads 3.72 dB against 4.29 dB, and the temperature
+move at tt 0.88 dB against 1.56 dB (design notes 1.39 and 1.42). The wider range switch and the 25.4 µm
+range 0 centre arm hold the range shift in its band at every corner, but at tt it reads 20.40 dB, outside
+the 0.2 dB of the centre row (design notes 1.40). The datasheet describes the design, and the design notes
+hold the noise, band, crossing, model, time-step, netlist and reading budget records.
 
 ## 2. Use
 
@@ -102,11 +111,13 @@ make detect
 make test
 ```
 
-Three targets stay outside CI because of their CPU time. `make noise-transient` runs one seeded noisy sweep
-of each range at tt and compares it with the .noise estimate. `make crossings` runs each block bench and the
-conformance bench at five crossing corners and prints a table of every row. `make model-records` runs the
+Four targets stay outside CI, the first three because of their CPU time. `make noise-transient` runs one
+seeded noisy sweep of each range at tt and compares it with the .noise estimate. `make crossings` runs each
+block bench and the conformance bench at five crossing corners and prints a table of every row. `make model-records` runs the
 model at 0.5 dB steps and from 1 to 30 MHz at the four sign-off corners and at tt over -40 °C to 85 °C at
-1.62 V and 1.98 V, and prints a table.
+1.62 V and 1.98 V, and prints a table. `make reading-budget` runs the block benches at tt, sf, fs and the
+two ff corners and at both supply ends and temperature ends of tt, and prints the reading budget of design
+notes 2.15.
 
 ## 3. Tools
 
