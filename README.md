@@ -149,12 +149,17 @@ section on CI time, where the speed probe takes 17.0 s. A CPU time measured on a
 into a reference-machine figure with the factor that the probe prints there, on the otherwise idle
 machine.
 
-The CI run of commit 779fcbd, on a clean clone with an empty HOME on an otherwise idle 8-core machine,
-took 633 s and 3455 s of CPU time. The speed probe took 18.2 s and 17.7 s there, a factor of 0.95, so that
-run costs about 3 280 s of CPU on the reference machine, within the budget. Its spec check of
-`signoff/pawl.toml` took 368 s and the fault check 119 s. The CI run of commit 26cbf19 took 14 129 s of CPU
-on the reference machine. The cost of each bench before and after is given in the following table, in
-reference-machine seconds. The figures before are those of the plan's section on CI time for commit
+The CI run of commit 4294d66, on a clean clone with an empty HOME on an otherwise idle 8-core machine,
+took 840 s and 4677 s of CPU time. The speed probe took 22.4 s just before that run and 30.3 s and 21.2 s
+just after it, factors of 0.76, 0.56 and 0.80, so the machine's speed varied. At 0.76 the run costs about
+3 550 s of CPU on the reference machine, and at the least favourable of the three, 0.80, about 3 740 s,
+within the budget either way. Its spec check of `signoff/pawl.toml` took 502 s and the fault check 153 s.
+Its benches summed to 3 400 reference-machine seconds at the factor of 0.78 in `scripts/bench_cost.py`,
+with the conformance runs at 61 s a run and the model bench at 124 s a run as the longest.
+
+The CI run of commit 779fcbd took 633 s and 3455 s of CPU time, about 3 280 s on the reference machine at
+its probe factor of 0.95, and the CI run of commit 26cbf19 took 14 129 s. The cost of each bench in those
+two runs is given in the following table, in reference-machine seconds, as the record of that reduction. The figures before are those of the plan's section on CI time for commit
 26cbf19. The figures after are the summed run times of the run folders of the CI run of commit 779fcbd,
 written by `scripts/bench_cost.py` with the factor of 0.95.
 
@@ -176,8 +181,7 @@ written by `scripts/bench_cost.py` with the factor of 0.95.
 
 The time steps and lengths come from the comparisons of design notes 2.12, and the merged core from the
 comparison of design notes 2.13. Nothing misses the budget, and no row, corner, sample count or fault was
-moved out of CI. The longest runs left are the model bench at about 100 s and the conformance runs at
-about 60 s a run.
+moved out of CI.
 
 ## 5. Layout of the repository
 
