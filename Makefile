@@ -305,8 +305,8 @@ crossings: all
 # ------------------------------------------------------------------------------
 
 # The block benches run at the budget's corners and at the supply and
-# temperature ends of tt, four signoff sim calls at a time with one ngspice
-# thread each. The script then splits each mid-range reading change into block
+# temperature ends of tt, one signoff sim call after another with signoff's
+# own workers. The script then splits each mid-range reading change into block
 # terms, and fails on a run that printed no figures.
 BUDGET_OUT := $(BUILD)/reading_budget
 

@@ -3,12 +3,9 @@
 # ==============================================================================
 
 import argparse
-import concurrent.futures
 import math
-import os
 import pathlib
 import re
-import signal
 import subprocess
 import sys
 import time
@@ -28,7 +25,6 @@ TYPICAL = "tt_27c_1v80"
 CORNERS = (TYPICAL, "sf_27c_1v80", "fs_27c_1v80", "ff_85c_1v98", "ff_85c_1v62")
 SWEEPS  = {"vdd": (1.62, 1.98), "temp": (-40.0, 85.0)}
 
-# longest bench first, so that the short ones fill the last lanes
 FIGURES = {
     "la":   ("stage_gain_db", "la_ua"),
     "pga":  ("gain_range0_db", "gain_range1_db"),
@@ -72,8 +68,6 @@ SLOPE       = sum(SLOPE_V_DB.values()) / len(SLOPE_V_DB)
 HEIGHT_DB   = 55.0
 LA_STAGES   = 4
 NOTABLE_DB  = 0.3
-LANES       = 4
-RUN_LIMIT_S = 1800
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE   = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: (?P<name>\w+)=(?P<value>\S+))?: (?P<rest>.*)$")
@@ -98,61 +92,26 @@ def stem(bench, corner, name):
     return f"{bench}.{corner}" + (f".{name}" if name else "")
 
 
-def descendants(pid):
-    parents = {}
-    for stat in pathlib.Path("/proc").glob("[0-9]*/stat"):
-        try:
-            fields = stat.read_text().rsplit(")", 1)[1].split()
-        except OSError:
-            continue
-        parents.setdefault(int(fields[1]), []).append(int(stat.parent.name))
-    found, queue = [], [pid]
-    while queue:
-        children = parents.get(queue.pop(), [])
-        found += children
-        queue += children
-    return found
-
-
-def end(process):
-    """signoff starts each ngspice in a session of its own, so ending signoff's process group
-    would leave the simulator running. Its descendants are listed first and then ended by id."""
-    children = descendants(process.pid)
-    process.kill()
-    process.wait()
-    for child in children:
-        try:
-            os.kill(child, signal.SIGKILL)
-        except ProcessLookupError:
-            pass
-
-
 def simulate(folder, run):
     bench, corner, name = run
-    log = folder / f"{stem(*run)}.log"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                "--out", str((folder / "runs" / stem(*run)).resolve())]
     if name:
         command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in SWEEPS[name])]
-    with open(log, "w") as handle:
-        process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-        try:
-            process.wait(timeout=RUN_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            end(process)
-            handle.write(f"signoff sim ran past {RUN_LIMIT_S} s and was ended\n")
+    with open(folder / f"{stem(*run)}.log", "w") as handle:
+        subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
 
 
-def run_all(folder, lanes):
-    """Every run, each with one ngspice thread. signoff exits non-zero on a missed row too, so
-    each run is judged later by the figures in its log."""
+def run_all(folder):
+    """The calls run one after another, since signoff's own workers fill the cores. signoff
+    exits non-zero on a missed row too, so each run is judged later by the figures in its log."""
     folder.mkdir(parents=True, exist_ok=True)
     plan = runs()
     started = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=lanes) as pool:
-        list(pool.map(lambda run: simulate(folder, run), plan))
+    for run in plan:
+        simulate(folder, run)
     wall = time.monotonic() - started
-    print(f"{len(plan)} signoff sim calls, {lanes} at a time, wall time {wall:.0f} s", file=sys.stderr)
+    print(f"{len(plan)} signoff sim calls, wall time {wall:.0f} s", file=sys.stderr)
 
 
 # ------------------------------------------------------------------------------
@@ -356,8 +315,6 @@ def main():
     steps = parser.add_subparsers(dest="step", required=True)
     run = steps.add_parser("run", help="run the block benches into FOLDER, then print the tables")
     run.add_argument("folder")
-    run.add_argument("--lanes", type=int, default=LANES, choices=range(1, LANES + 1),
-                     help="signoff sim calls at once")
     run.add_argument("--height", type=float, default=HEIGHT_DB, help="mid-range height over the intercept, dB")
     read = steps.add_parser("read", help="print the tables from the logs already in FOLDER")
     read.add_argument("folder")
@@ -366,7 +323,7 @@ def main():
 
     folder = pathlib.Path(arguments.folder)
     if arguments.step == "run":
-        run_all(folder, arguments.lanes)
+        run_all(folder)
     report(read_all(folder), arguments.height)
 
 

@@ -23,7 +23,7 @@ xgm_ncas   vpg vnc gm_drain vss sky130_fd_pr__nfet_01v8 w=57.6 l=0.5 nf=16 ad=8.
 xgm_res    gm_src vss vss sky130_fd_pr__res_high_po w=0.35 l=12
 
 * Cell mirror, same devices as the I_GM outputs. W/L = 2, because
-* the lvt offset of the right-hand device moves I_GM by 0.6 % a mV even at
+* the lvt offset of the right-hand device moves I_GM by 0.7 % a mV even at
 * K = 16, and a lower gm/ID takes less current error from the same offset.
 xgm_mir_l  gm_mid_l vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgm_cas_l  vng vpc gm_mid_l vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
