@@ -790,6 +790,16 @@ The reading rows stay in the pending list with the figures of the build. What is
 gain's process and supply spread, the output mirror's supply move and the rectifier knee, which is
 proportional to absolute temperature.
 
+1.43 Rectifier bench operating point at ss after the bias change
+----------------------------------------------------------------
+
+The sign-off run of commit dc5a246 noted that the rect bench at ss_n40c_1v62 reached the operating point
+of its transient only through ngspice's transient fallback. Its own ``op`` had converged by adaptive
+source stepping, but the transient repeats the solve, and with the larger constant-gm cell of 1.39 that
+stepping ran out of its 500 iterations a step. The deck now allows 1000. A copy of that run folder gave
+the same step and knee to six digits without the fallback, and ``signoff sim`` of the rect bench at the
+four corners then showed no fallback in any run log.
+
 2. Records
 ==========
 
